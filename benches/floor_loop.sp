@@ -8,7 +8,7 @@
 .option abstol=1e-10 vntol=1e-5
 
 * vbias sets the resting input. Positive sinks at OUT, so floor_p holds MP, and
-* negative sources, so floor_n holds MN. 2 mV is near the common, 32 mV is 2 mA.
+* negative sources, so floor_n holds MN. 2 mV is the idle point, 32 mV is 2 mA.
 .param vbias=0 vacp=0 iacp=0 vacn=0 iacn=0
 
 vin in1 cm {vbias}
@@ -25,7 +25,7 @@ cload OUT cm 100p
 xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d unclamp_d unmute_d ready_p_d ready_n_d OUT PS PSF NS NSF pocalm_analog
 
 .control
-* two injections per loop, near the common and at 2 mA
+* two injections per loop, at the idle point and at 2 mA
 foreach bias 0.002 0.032
   alterparam vbias=$bias
   alterparam vacp=1
@@ -53,8 +53,8 @@ end
 let tv = -ac1.v(ps)/ac1.v(psf)
 let ti = -ac2.i(vprobep)/(ac2.i(vprobep)+1)
 let t = (tv*ti-1)/(tv+ti+2)
-let mag_p_near = db(t)
-let phase_p_near = 180/pi*cph(t)
+let mag_p_idle = db(t)
+let phase_p_idle = 180/pi*cph(t)
 let tv = -ac3.v(ps)/ac3.v(psf)
 let ti = -ac4.i(vprobep)/(ac4.i(vprobep)+1)
 let t = (tv*ti-1)/(tv+ti+2)
@@ -63,14 +63,14 @@ let phase_p_acting = 180/pi*cph(t)
 let tv = -ac5.v(ns)/ac5.v(nsf)
 let ti = -ac6.i(vproben)/(ac6.i(vproben)+1)
 let t = (tv*ti-1)/(tv+ti+2)
-let mag_n_near = db(t)
-let phase_n_near = 180/pi*cph(t)
+let mag_n_idle = db(t)
+let phase_n_idle = 180/pi*cph(t)
 let tv = -ac7.v(ns)/ac7.v(nsf)
 let ti = -ac8.i(vproben)/(ac8.i(vproben)+1)
 let t = (tv*ti-1)/(tv+ti+2)
 let mag_n_acting = db(t)
 let phase_n_acting = 180/pi*cph(t)
-wrdata floor_loop.txt mag_p_near phase_p_near mag_p_acting phase_p_acting mag_n_near phase_n_near mag_n_acting phase_n_acting
+wrdata floor_loop.txt mag_p_idle phase_p_idle mag_p_acting phase_p_acting mag_n_idle phase_n_idle mag_n_acting phase_n_acting
 .endc
 
 .end

@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+from collections import deque
 
 import numpy as np
 
@@ -70,22 +71,82 @@ def tone_gain(time, vin, vout, frequency, start, periods):
     return 20 * math.log10(abs(ratio)), math.degrees(np.angle(ratio))
 
 
-def thd_db(time, value, frequency, start, periods, harmonics=10):
-    stop = start + periods / frequency
-    fundamental = abs(phasor(time, value, frequency, start, stop))
+def one_period(time, value, frequency, start):
+    """The simulator's points over one period from start, with both ends interpolated."""
+    stop = start + 1.0 / frequency
+    if start < time[0] - 1e-12 or stop > time[-1] + 1e-12:
+        raise MeasureError("tone window lies outside the data")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return t, v
+
+
+def thd_db(time, value, frequency, start, bandwidth=None):
+    """THD over one period from start, in dB.
+
+    With no bandwidth, the residual after the mean and the fundamental counts every
+    harmonic that the time step resolves. With a bandwidth, the harmonics up to it
+    are summed one by one."""
+    t, v = one_period(time, value, frequency, start)
+    step = float(np.max(np.diff(t)))
+    points = int(math.ceil((t[-1] - t[0]) / step))
+    points = max(points, 64)
+    grid = t[0] + (t[-1] - t[0]) * np.arange(points) / points
+    samples = np.interp(grid, t, v)
+    spectrum = np.fft.rfft(samples) / points
+    fundamental = 2 * abs(spectrum[1])
     if fundamental < 1e-6:
         raise MeasureError("no fundamental")
-    power = sum(abs(phasor(time, value, k * frequency, start, stop)) ** 2 for k in range(2, harmonics + 1))
+    if bandwidth is None:
+        highest = len(spectrum) - 1
+    else:
+        highest = min(int(bandwidth // frequency), len(spectrum) - 1)
+    if highest < 2:
+        raise MeasureError("the time step resolves no harmonic")
+    power = float(np.sum(np.abs(2 * spectrum[2:highest + 1]) ** 2))
+    if power <= 0:
+        raise MeasureError("no distortion at all, which no simulation gives")
     return 10 * math.log10(power / fundamental ** 2)
 
 
-def largest_step(time, value, window, start, stop, step=1e-6):
-    """Largest change of value over any interval of length window inside [start, stop]."""
-    grid, samples = resample(time, value, start, stop, step)
-    shift = int(round(window / step))
-    if shift < 1 or shift >= len(samples):
+def least_share(time, current, floor, start, stop):
+    """Least magnitude of current between start and stop, as a share of floor."""
+    if floor <= 0:
+        raise MeasureError("floor current is not positive")
+    mask = (time >= start) & (time <= stop)
+    if not np.any(mask):
+        raise MeasureError("window holds no samples")
+    return float(np.min(np.abs(current[mask]))) / floor
+
+
+def largest_step(time, value, window, start, stop):
+    """Largest max - min of value over any window of the given length inside [start, stop].
+
+    Every window is taken on the simulator's own points, so a pulse shorter than
+    any resampling grid still counts."""
+    mask = (time >= start) & (time <= stop)
+    t, v = time[mask], value[mask]
+    if len(t) < 2 or t[-1] - t[0] < window:
         raise MeasureError("step window does not fit")
-    return float(np.max(np.abs(samples[shift:] - samples[:-shift])))
+    highs, lows = deque(), deque()
+    worst = 0.0
+    last = 0
+    for first in range(len(t)):
+        while last < len(t) and t[last] <= t[first] + window:
+            while highs and v[highs[-1]] <= v[last]:
+                highs.pop()
+            highs.append(last)
+            while lows and v[lows[-1]] >= v[last]:
+                lows.pop()
+            lows.append(last)
+            last += 1
+        while highs[0] < first:
+            highs.popleft()
+        while lows[0] < first:
+            lows.popleft()
+        worst = max(worst, float(v[highs[0]] - v[lows[0]]))
+    return worst
 
 
 def settle_time(time, value, start, final_start, final_stop, band):
@@ -197,34 +258,51 @@ def whole(folder, vdig, floor_ma=0.6):
     print(f"sleep_idd_ua = {abs(table['idd'][-1]) * 1e6:.6g}")
 
 
-def crossover(frequency, magnitude_db, phase_deg):
+def crossover(frequency, magnitude_db, phase_deg, least_gain_db=20.0):
     """Unity-gain frequency and phase margin of a loop gain given in dB and degrees.
 
-    The phase is read at the last downward crossing of 0 dB, so a loop that
-    crosses more than once is judged where it finally leaves gain."""
+    The phase is unwrapped from its value at the lowest frequency, and the margin is
+    180 degrees plus the phase at the last downward crossing of 0 dB, so a loop past
+    -180 degrees reads negative. A loop with less than least_gain_db at the lowest
+    frequency, or whose low-frequency phase shows positive feedback, is refused."""
+    if magnitude_db[0] < least_gain_db:
+        raise MeasureError(f"loop gain is {magnitude_db[0]:.1f} dB at the lowest frequency, "
+                           f"under {least_gain_db:g} dB")
+    phase = np.degrees(np.unwrap(np.radians(phase_deg)))
+    phase -= 360.0 * round(phase[0] / 360.0)
+    if abs(phase[0]) > 100.0:
+        raise MeasureError(f"loop phase is {phase[0]:.0f} deg at the lowest frequency, positive feedback")
     above = magnitude_db > 0
-    if not above[0]:
-        raise MeasureError("loop gain is below 0 dB at the lowest frequency")
     falls = np.nonzero(above[:-1] & ~above[1:])[0]
     if len(falls) == 0:
         raise MeasureError("loop gain never falls through 0 dB")
     k = falls[-1]
     share = magnitude_db[k] / (magnitude_db[k] - magnitude_db[k + 1])
     log_f = math.log10(frequency[k]) + share * (math.log10(frequency[k + 1]) - math.log10(frequency[k]))
-    phase = phase_deg[k] + share * (phase_deg[k + 1] - phase_deg[k])
-    # margin from the nearer -180 degree line
-    phase = (phase + 180.0) % 360.0 - 180.0
-    return 10 ** log_f, 180.0 - abs(phase)
+    crossing = phase[k] + share * (phase[k + 1] - phase[k])
+    return 10 ** log_f, 180.0 + crossing
 
 
 def thd(folder):
-    table = load_wrdata(os.path.join(folder, "thd.txt"), ["out", "in"])
+    names = ["out", "in", "imp", "imn"]
+    table = load_wrdata(os.path.join(folder, "thd.txt"), names)
     freq = load_params(os.path.join(folder, "thd.params"))["freq"]
     t = table["time"]
     start = t[-1] - 1.0 / freq
-    report("thd_db", thd_db(t, table["out"], freq, start, 1))
+    report("thd_db", thd_db(t, table["out"], freq, start))
+    report("thd_24k_db", thd_db(t, table["out"], freq, start, bandwidth=24e3))
     gain, phase = tone_gain(t, table["in"], table["out"], freq, start, 1)
     print(f"gain_db = {gain:.6g}")
+
+    # idle-side device against its floor, which the first point holds at rest
+    shares = []
+    for side, column in (("p", "imp"), ("n", "imn")):
+        floor = abs(float(table[column][0]))
+        share = least_share(t, table[column], floor, start, t[-1])
+        print(f"floor_{side}_ma = {floor * 1e3:.6g}")
+        print(f"least_{side}_share = {share:.6g}")
+        shares.append(share)
+    report("least_share", min(shares))
 
 
 def loop(folder):
@@ -239,13 +317,15 @@ def loop(folder):
 def floor_loop(folder):
     names = []
     for side in ("p", "n"):
-        for state in ("near", "acting"):
+        for state in ("idle", "acting"):
             names += [f"mag_{side}_{state}", f"phase_{side}_{state}"]
     table = load_wrdata(os.path.join(folder, "floor_loop.txt"), names)
     for side in ("p", "n"):
         margins = []
-        for state in ("near", "acting"):
-            ugf, margin = crossover(table["time"], table[f"mag_{side}_{state}"], table[f"phase_{side}_{state}"])
+        for state in ("idle", "acting"):
+            magnitude = table[f"mag_{side}_{state}"]
+            print(f"gain_{side}_{state}_db = {magnitude[0]:.6g}")
+            ugf, margin = crossover(table["time"], magnitude, table[f"phase_{side}_{state}"])
             margins.append(margin)
             print(f"ugf_{side}_{state}_khz = {ugf * 1e-3:.6g}")
             print(f"pm_{side}_{state}_deg = {margin:.6g}")

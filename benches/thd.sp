@@ -18,9 +18,9 @@ cload OUT cm 100p
 xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d unclamp_d unmute_d ready_p_d ready_n_d OUT ps ps ns ns pocalm_analog
 
 .control
-save v(OUT) v(IN)
+save v(OUT) v(IN) @n.xdut.xout.xmp.nsg13_hv_pmos[ids] @n.xdut.xout.xmn.nsg13_hv_nmos[ids]
 tran 0.1u $&tstop 0 0.1u
-wrdata thd.txt v(OUT) v(IN)
+wrdata thd.txt v(OUT) v(IN) @n.xdut.xout.xmp.nsg13_hv_pmos[ids] @n.xdut.xout.xmn.nsg13_hv_nmos[ids]
 echo "freq $&freq" > thd.params
 .endc
 

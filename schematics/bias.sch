@@ -105,46 +105,46 @@ C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=Rvr w=0.5e-6 l=135e-6 model=rppd body=VSS
 C {lab_pin.sym} 700 -30 0 1 {name=l49 lab=vrf}
 C {lab_pin.sym} 700 30 0 1 {name=l50 lab=vrr}
 T {70 kohm lifts vrf to about 1.1 V} 770 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 160 0 0 {name=Mvd l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 160 0 0 {name=Mvd l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 130 0 1 {name=l51 lab=vrr}
 C {lab_pin.sym} 680 160 0 0 {name=l52 lab=vrr}
 C {lab_pin.sym} 720 190 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 720 160 0 1 {name=l54 lab=VSS}
-T {tracks the steering pairs' threshold} 790 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 320 0 0 {name=Mtp l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tracks the steering pairs' threshold at 5 uA, wide so vrf stays 0.5 V under the ramp's top at the slow corner} 790 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 320 0 0 {name=Mtp l=2u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 290 0 1 {name=l55 lab=tp}
 C {lab_pin.sym} 680 320 0 0 {name=l56 lab=nb}
 C {lab_pin.sym} 720 350 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 720 320 0 1 {name=l58 lab=VSS}
-T {6 uA tail of the floor_p reference} 790 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 480 0 0 {name=Mfa l=3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 450 0 1 {name=l59 lab=iref_fp}
+T {25 uA tail of the floor_p reference, five units} 790 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 480 0 0 {name=Mfa l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 450 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 680 480 0 0 {name=l60 lab=vf}
-C {lab_pin.sym} 720 510 0 1 {name=l61 lab=tp}
+C {lab_pin.sym} 720 510 0 1 {name=l61 lab=sfa}
 C {lab_pin.sym} 720 480 0 1 {name=l62 lab=VSS}
-T {steering pair, strong inversion spreads the ramp over 0.8 V} 790 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 640 0 0 {name=Mfb l=3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 610 0 1 {name=l63 lab=VDD}
+T {steering pair, ramp side, wide so it steers fully at the top of the ramp} 790 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 640 0 0 {name=Mfb l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 610 0 1 {name=l63 lab=iref_fp}
 C {lab_pin.sym} 680 640 0 0 {name=l64 lab=vrf}
-C {lab_pin.sym} 720 670 0 1 {name=l65 lab=tp}
+C {lab_pin.sym} 720 670 0 1 {name=l65 lab=sfb}
 C {lab_pin.sym} 720 640 0 1 {name=l66 lab=VSS}
-T {steering pair, reference side} 790 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 800 0 0 {name=Mtn l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {reference side, sinks 25 uA from floor_p asleep and nothing once the ramp is up} 790 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 800 0 0 {name=Mtn l=2u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 770 0 1 {name=l67 lab=tn}
 C {lab_pin.sym} 680 800 0 0 {name=l68 lab=nb}
 C {lab_pin.sym} 720 830 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 720 800 0 1 {name=l70 lab=VSS}
-T {6 uA tail of the floor_n reference} 790 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 960 0 0 {name=Mga l=3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 930 0 1 {name=l71 lab=gd}
+T {25 uA tail of the floor_n reference, five units} 790 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 960 0 0 {name=Mga l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 930 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 680 960 0 0 {name=l72 lab=vf}
-C {lab_pin.sym} 720 990 0 1 {name=l73 lab=tn}
+C {lab_pin.sym} 720 990 0 1 {name=l73 lab=sga}
 C {lab_pin.sym} 720 960 0 1 {name=l74 lab=VSS}
 T {steering pair, matched to XMfa} 790 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1120 0 0 {name=Mgb l=3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 1090 0 1 {name=l75 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1120 0 0 {name=Mgb l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1090 0 1 {name=l75 lab=gd}
 C {lab_pin.sym} 680 1120 0 0 {name=l76 lab=vrf}
-C {lab_pin.sym} 720 1150 0 1 {name=l77 lab=tn}
+C {lab_pin.sym} 720 1150 0 1 {name=l77 lab=sgb}
 C {lab_pin.sym} 720 1120 0 1 {name=l78 lab=VSS}
 T {steering pair, reference side} 790 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 1280 0 0 {name=Mgd l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 720 1410 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 680 1440 0 0 {name=l84 lab=gd}
 C {lab_pin.sym} 720 1470 0 1 {name=l85 lab=iref_fn}
 C {lab_pin.sym} 720 1440 0 1 {name=l86 lab=VDD}
-T {6 uA source into floor_n} 790 1430 0 0 0.2 0.2 {}
+T {25 uA source into floor_n asleep, nothing once the ramp is up} 790 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 1600 0 0 {name=Mna1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1570 0 1 {name=l87 lab=na1}
 C {lab_pin.sym} 680 1600 0 0 {name=l88 lab=bias_en}
@@ -681,3 +681,19 @@ C {sg13g2_pr/cap_cpara.sym} 6300 800 0 0 {name=Cw11 model=cparasitic C=10f spice
 C {lab_pin.sym} 6300 770 0 1 {name=l423 lab=req}
 C {lab_pin.sym} 6300 830 0 1 {name=l424 lab=VSS}
 T {estimated wire load, 10 fF} 6370 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7700 0 0 0 {name=Rfa w=2e-6 l=31e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7700 -30 0 1 {name=l425 lab=sfa}
+C {lab_pin.sym} 7700 30 0 1 {name=l426 lab=tp}
+T {4 kohm, 0.1 V at 25 uA, spreads the steering over the ramp} 7770 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7700 160 0 0 {name=Rfb w=2e-6 l=31e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7700 130 0 1 {name=l427 lab=sfb}
+C {lab_pin.sym} 7700 190 0 1 {name=l428 lab=tp}
+T {4 kohm, 0.1 V at 25 uA, spreads the steering over the ramp} 7770 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7700 320 0 0 {name=Rga w=2e-6 l=31e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7700 290 0 1 {name=l429 lab=sga}
+C {lab_pin.sym} 7700 350 0 1 {name=l430 lab=tn}
+T {4 kohm, 0.1 V at 25 uA, spreads the steering over the ramp} 7770 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7700 480 0 0 {name=Rgb w=2e-6 l=31e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7700 450 0 1 {name=l431 lab=sgb}
+C {lab_pin.sym} 7700 510 0 1 {name=l432 lab=tn}
+T {4 kohm, 0.1 V at 25 uA, spreads the steering over the ramp} 7770 470 0 0 0.2 0.2 {}

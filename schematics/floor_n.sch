@@ -10,189 +10,302 @@ C {iopin.sym} -400 -150 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -400 -130 0 0 {name=p_VSS lab=VSS}
 C {opin.sym} -400 -110 0 0 {name=p_gn lab=gn}
 C {ipin.sym} -400 -90 0 0 {name=p_ns lab=ns}
-C {ipin.sym} -400 -70 0 0 {name=p_iref lab=iref}
-C {ipin.sym} -400 -50 0 0 {name=p_ibias lab=ibias}
-C {opin.sym} -400 -30 0 0 {name=p_ready lab=ready}
-C {ipin.sym} -400 -10 0 0 {name=p_sleep lab=sleep}
+C {ipin.sym} -400 -70 0 0 {name=p_vcb lab=vcb}
+C {ipin.sym} -400 -50 0 0 {name=p_idown lab=idown}
+C {ipin.sym} -400 -30 0 0 {name=p_ibias lab=ibias}
+C {opin.sym} -400 -10 0 0 {name=p_ready lab=ready}
 C {ipin.sym} -400 10 0 0 {name=p_hold lab=hold}
-C {ipin.sym} -400 30 0 0 {name=p_holdb lab=holdb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Mbp l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {bias} -60 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Mbp l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ibias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {reference diode, 10 uA unit} 90 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 160 0 0 {name=Msd l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {reference diode, 10 uA from the bias block, two 5/1 um units} 90 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 160 0 0 {name=Mpn l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l5 lab=VDD}
-C {lab_pin.sym} -20 160 0 0 {name=l6 lab=ns}
-C {lab_pin.sym} 20 190 0 1 {name=l7 lab=ns}
+C {lab_pin.sym} -20 160 0 0 {name=l6 lab=ibias}
+C {lab_pin.sym} 20 190 0 1 {name=l7 lab=nb}
 C {lab_pin.sym} 20 160 0 1 {name=l8 lab=VDD}
-T {sense fold input, 6 uA at the floor, holds ns near 0.85 V} 90 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 320 0 0 {name=Mso l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} -20 320 0 0 {name=l10 lab=ns}
-C {lab_pin.sym} 20 350 0 1 {name=l11 lab=vs}
-C {lab_pin.sym} 20 320 0 1 {name=l12 lab=VDD}
-T {sense fold output, 1:1} 90 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=Rs w=1e-6 l=192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 450 0 1 {name=l13 lab=vs}
-C {lab_pin.sym} 0 510 0 1 {name=l14 lab=VSS}
-T {50 kohm, compare node 0.66 V above VSS at the floor} 70 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 640 0 0 {name=Rr1 w=1e-6 l=154e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 610 0 1 {name=l15 lab=vr8}
-C {lab_pin.sym} 0 670 0 1 {name=l16 lab=VSS}
-T {reference resistor, 80 % part, 40 kohm} 70 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=Rr2 w=1e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 770 0 1 {name=l17 lab=iref}
-C {lab_pin.sym} 0 830 0 1 {name=l18 lab=vr8}
-T {reference resistor, last 20 %, 10 kohm} 70 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=Mt l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} -20 960 0 0 {name=l20 lab=ibias}
-C {lab_pin.sym} 20 990 0 1 {name=l21 lab=tl}
-C {lab_pin.sym} 20 960 0 1 {name=l22 lab=VDD}
-T {tail 0.25 uA, low gm for a slow floor loop} 90 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1120 0 0 {name=Rda w=0.5e-6 l=1540e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1090 0 1 {name=l23 lab=tl}
-C {lab_pin.sym} 0 1150 0 1 {name=l24 lab=sa}
-T {0.8 Mohm degeneration, gm near 1 uS keeps the floor loop out of the main crossover} 70 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1280 0 0 {name=Rdb w=0.5e-6 l=1540e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1250 0 1 {name=l25 lab=tl}
-C {lab_pin.sym} 0 1310 0 1 {name=l26 lab=sb}
-T {matched to XRda} 70 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1440 0 0 {name=Ma l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1410 0 1 {name=l27 lab=sa}
-C {lab_pin.sym} -20 1440 0 0 {name=l28 lab=vs}
-C {lab_pin.sym} 20 1470 0 1 {name=l29 lab=da}
-C {lab_pin.sym} 20 1440 0 1 {name=l30 lab=VDD}
-T {sense side input} 90 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=Mb l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=l31 lab=sb}
-C {lab_pin.sym} -20 1600 0 0 {name=l32 lab=iref}
-C {lab_pin.sym} 20 1630 0 1 {name=l33 lab=o}
-C {lab_pin.sym} 20 1600 0 1 {name=l34 lab=VDD}
-T {reference side input} 90 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1760 0 0 {name=Mla l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1730 0 1 {name=l35 lab=da}
-C {lab_pin.sym} -20 1760 0 0 {name=l36 lab=da}
-C {lab_pin.sym} 20 1790 0 1 {name=l37 lab=VSS}
-C {lab_pin.sym} 20 1760 0 1 {name=l38 lab=VSS}
-T {load mirror input, weak inversion for headroom} 90 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=Mlb l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 1 {name=l39 lab=o}
-C {lab_pin.sym} 680 0 0 0 {name=l40 lab=da}
-C {lab_pin.sym} 720 30 0 1 {name=l41 lab=VSS}
-C {lab_pin.sym} 720 0 0 1 {name=l42 lab=VSS}
-T {load mirror output, Miller node o} 790 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 160 0 0 {name=Mpu l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 130 0 1 {name=l43 lab=pus}
-C {lab_pin.sym} 680 160 0 0 {name=l44 lab=o}
-C {lab_pin.sym} 720 190 0 1 {name=l45 lab=gn}
-C {lab_pin.sym} 720 160 0 1 {name=l46 lab=VDD}
-T {one-sided pull-up on gn, narrow so it is off at the highest o of the fast corner} 790 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 320 0 0 {name=Cc model=cap_cmim w=120e-6 l=120e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 290 0 1 {name=l47 lab=gn}
-C {lab_pin.sym} 700 350 0 1 {name=l48 lab=cz}
-T {21 pF Miller capacitor, floor crossover near 0.3 MHz} 770 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 480 0 0 {name=Rz w=1e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 450 0 1 {name=l49 lab=cz}
-C {lab_pin.sym} 700 510 0 1 {name=l50 lab=o}
-T {10 kohm nulling resistor, near 1/gm of XMpu} 770 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 640 0 0 {name=Msw l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 610 0 1 {name=l51 lab=VDD}
-C {lab_pin.sym} 680 640 0 0 {name=l52 lab=hold}
-C {lab_pin.sym} 720 670 0 1 {name=l53 lab=pus}
-C {lab_pin.sym} 720 640 0 1 {name=l54 lab=VDD}
-T {opens the pull-up until the floor ramp starts} 790 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 800 0 0 {name=Mko1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 770 0 1 {name=l55 lab=ko}
-C {lab_pin.sym} 680 800 0 0 {name=l56 lab=holdb}
-C {lab_pin.sym} 720 830 0 1 {name=l57 lab=o}
-C {lab_pin.sym} 720 800 0 1 {name=l58 lab=VDD}
-T {parks o high during the hold, so the device starts from off} 790 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 960 0 0 {name=Mko2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 930 0 1 {name=l59 lab=VDD}
-C {lab_pin.sym} 680 960 0 0 {name=l60 lab=sleep}
-C {lab_pin.sym} 720 990 0 1 {name=l61 lab=ko}
-C {lab_pin.sym} 720 960 0 1 {name=l62 lab=VDD}
-T {only while biased, which avoids a path through the pair asleep} 790 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1120 0 0 {name=Mqs l=1u w=7.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 1090 0 1 {name=l63 lab=VDD}
-C {lab_pin.sym} 680 1120 0 0 {name=l64 lab=ibias}
-C {lab_pin.sym} 720 1150 0 1 {name=l65 lab=vs}
-C {lab_pin.sym} 720 1120 0 1 {name=l66 lab=VDD}
-T {7.2 uA pedestal keeps the pair in range at zero current} 790 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1280 0 0 {name=Mqr l=1u w=9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 1250 0 1 {name=l67 lab=VDD}
-C {lab_pin.sym} 680 1280 0 0 {name=l68 lab=ibias}
-C {lab_pin.sym} 720 1310 0 1 {name=l69 lab=vr8}
-C {lab_pin.sym} 720 1280 0 1 {name=l70 lab=VDD}
-T {9 uA pedestal, 7.2 / 0.8, so the main pair balances at the floor and the comparator at 80 %} 790 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1440 0 0 {name=Msr l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 1410 0 1 {name=l71 lab=VDD}
-C {lab_pin.sym} 680 1440 0 0 {name=l72 lab=ns}
-C {lab_pin.sym} 720 1470 0 1 {name=l73 lab=c}
-C {lab_pin.sym} 720 1440 0 1 {name=l74 lab=VDD}
-T {ready sense copy, 1:1 with XMsd} 790 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1600 0 0 {name=Mnr l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 1570 0 1 {name=l75 lab=VDD}
-C {lab_pin.sym} 680 1600 0 0 {name=l76 lab=ibias}
-C {lab_pin.sym} 720 1630 0 1 {name=l77 lab=nr}
-C {lab_pin.sym} 720 1600 0 1 {name=l78 lab=VDD}
-T {10 uA into the ready reference} 790 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1760 0 0 {name=Mnd l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 1730 0 1 {name=l79 lab=nr}
-C {lab_pin.sym} 680 1760 0 0 {name=l80 lab=nr}
-C {lab_pin.sym} 720 1790 0 1 {name=l81 lab=VSS}
-C {lab_pin.sym} 720 1760 0 1 {name=l82 lab=VSS}
-T {ready reference diode} 790 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=Mrr l=2u w=4.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 1 {name=l83 lab=c}
-C {lab_pin.sym} 1380 0 0 0 {name=l84 lab=nr}
-C {lab_pin.sym} 1420 30 0 1 {name=l85 lab=VSS}
-C {lab_pin.sym} 1420 0 0 1 {name=l86 lab=VSS}
-T {4.8 uA, 80 % of the final floor} 1490 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 160 0 0 {name=Mi1p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 130 0 1 {name=l87 lab=VDD}
-C {lab_pin.sym} 1380 160 0 0 {name=l88 lab=c}
-C {lab_pin.sym} 1420 190 0 1 {name=l89 lab=r1}
-C {lab_pin.sym} 1420 160 0 1 {name=l90 lab=VDD}
-T {inverter on the comparison node} 1490 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 320 0 0 {name=Mi1n l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 290 0 1 {name=l91 lab=r1}
-C {lab_pin.sym} 1380 320 0 0 {name=l92 lab=c}
-C {lab_pin.sym} 1420 350 0 1 {name=l93 lab=VSS}
-C {lab_pin.sym} 1420 320 0 1 {name=l94 lab=VSS}
-T {inverter on the comparison node} 1490 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 480 0 0 {name=Mi2p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 450 0 1 {name=l95 lab=VDD}
-C {lab_pin.sym} 1380 480 0 0 {name=l96 lab=r1}
-C {lab_pin.sym} 1420 510 0 1 {name=l97 lab=ready}
-C {lab_pin.sym} 1420 480 0 1 {name=l98 lab=VDD}
-T {output buffer, ready once the sense current passes 4.8 uA} 1490 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 640 0 0 {name=Mi2n l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 610 0 1 {name=l99 lab=ready}
-C {lab_pin.sym} 1380 640 0 0 {name=l100 lab=r1}
-C {lab_pin.sym} 1420 670 0 1 {name=l101 lab=VSS}
-C {lab_pin.sym} 1420 640 0 1 {name=l102 lab=VSS}
-T {output buffer} 1490 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 800 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 770 0 1 {name=l103 lab=vs}
-C {lab_pin.sym} 1400 830 0 1 {name=l104 lab=VSS}
-T {estimated wire load, 20 fF} 1470 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 960 0 0 {name=Cw2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 930 0 1 {name=l105 lab=o}
-C {lab_pin.sym} 1400 990 0 1 {name=l106 lab=VSS}
-T {estimated wire load, 20 fF} 1470 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1120 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 1090 0 1 {name=l107 lab=da}
-C {lab_pin.sym} 1400 1150 0 1 {name=l108 lab=VSS}
-T {estimated wire load, 10 fF} 1470 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1280 0 0 {name=Cw4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 1250 0 1 {name=l109 lab=c}
-C {lab_pin.sym} 1400 1310 0 1 {name=l110 lab=VSS}
-T {estimated wire load, 10 fF} 1470 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1440 0 0 {name=Cw5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 1410 0 1 {name=l111 lab=ns}
-C {lab_pin.sym} 1400 1470 0 1 {name=l112 lab=VSS}
-T {estimated wire load, 20 fF} 1470 1430 0 0 0.2 0.2 {}
+T {10 uA into the NMOS reference} 90 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=Mnd l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 290 0 1 {name=l9 lab=nb}
+C {lab_pin.sym} -20 320 0 0 {name=l10 lab=nb}
+C {lab_pin.sym} 20 350 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 20 320 0 1 {name=l12 lab=VSS}
+T {NMOS reference diode} 90 310 0 0 0.2 0.2 {}
+T {fold at the sense drain} -60 550 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 640 0 0 {name=Mcr l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 610 0 1 {name=l13 lab=vcb}
+C {lab_pin.sym} -20 640 0 0 {name=l14 lab=vfg}
+C {lab_pin.sym} 20 670 0 1 {name=l15 lab=vfg}
+C {lab_pin.sym} 20 640 0 1 {name=l16 lab=vcb}
+T {replica, 5 uA: holds ns at vcb, own well} 90 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=Mcrs l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l17 lab=vfg}
+C {lab_pin.sym} -20 800 0 0 {name=l18 lab=nb}
+C {lab_pin.sym} 20 830 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 20 800 0 1 {name=l20 lab=VSS}
+T {5 uA} 90 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=Mtop l=1u w=50u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} -20 960 0 0 {name=l22 lab=ibias}
+C {lab_pin.sym} 20 990 0 1 {name=l23 lab=ns}
+C {lab_pin.sym} 20 960 0 1 {name=l24 lab=VDD}
+T {ten units, 50 uA, twice the floor reference} 90 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1120 0 0 {name=Mf l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1090 0 1 {name=l25 lab=ns}
+C {lab_pin.sym} -20 1120 0 0 {name=l26 lab=vfg}
+C {lab_pin.sym} 20 1150 0 1 {name=l27 lab=vs}
+C {lab_pin.sym} 20 1120 0 1 {name=l28 lab=ns}
+T {carries 50 uA less the sense current at the density of XMcr, own well} 90 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1280 0 0 {name=Rs w=2e-6 l=178e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1250 0 1 {name=l29 lab=vs}
+C {lab_pin.sym} 0 1310 0 1 {name=l30 lab=VSS}
+T {23 kohm, compare node 0.6 V at the floor} 70 1270 0 0 0.2 0.2 {}
+T {reference} -60 1510 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=Rr w=2e-6 l=178e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1570 0 1 {name=l31 lab=idown}
+C {lab_pin.sym} 0 1630 0 1 {name=l32 lab=VSS}
+T {23 kohm, matched to XRs} 70 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=Mref l=1u w=25u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} -20 1760 0 0 {name=l34 lab=ibias}
+C {lab_pin.sym} 20 1790 0 1 {name=l35 lab=idown}
+C {lab_pin.sym} 20 1760 0 1 {name=l36 lab=VDD}
+T {five units, 25 uA} 90 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1920 0 0 {name=Mped l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1890 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} -20 1920 0 0 {name=l38 lab=ibias}
+C {lab_pin.sym} 20 1950 0 1 {name=l39 lab=idown}
+C {lab_pin.sym} 20 1920 0 1 {name=l40 lab=VDD}
+T {1 uA pedestal keeps the amplifier off at zero current} 90 1910 0 0 0.2 0.2 {}
+T {amplifier} 1340 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=Mt l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 1380 0 0 0 {name=l42 lab=ibias}
+C {lab_pin.sym} 1420 30 0 1 {name=l43 lab=tl}
+C {lab_pin.sym} 1420 0 0 1 {name=l44 lab=VDD}
+T {0.25 uA tail} 1490 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 160 0 0 {name=Rdv w=0.5e-6 l=1545e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 130 0 1 {name=l45 lab=tl}
+C {lab_pin.sym} 1400 190 0 1 {name=l46 lab=sv}
+T {0.8 Mohm, gm near 0.7 uS puts the floor loop near 60 kHz} 1470 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 320 0 0 {name=Rdr w=0.5e-6 l=1545e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 290 0 1 {name=l47 lab=tl}
+C {lab_pin.sym} 1400 350 0 1 {name=l48 lab=sr}
+T {0.8 Mohm} 1470 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 480 0 0 {name=Mv l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 450 0 1 {name=l49 lab=sv}
+C {lab_pin.sym} 1380 480 0 0 {name=l50 lab=vs}
+C {lab_pin.sym} 1420 510 0 1 {name=l51 lab=xb}
+C {lab_pin.sym} 1420 480 0 1 {name=l52 lab=tl}
+T {64 um2, under 1 mV sigma} 1490 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 640 0 0 {name=Mr l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 610 0 1 {name=l53 lab=sr}
+C {lab_pin.sym} 1380 640 0 0 {name=l54 lab=idown}
+C {lab_pin.sym} 1420 670 0 1 {name=l55 lab=xa}
+C {lab_pin.sym} 1420 640 0 1 {name=l56 lab=tl}
+T {matched to XMv} 1490 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 800 0 0 {name=Mbd l=80u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 770 0 1 {name=l57 lab=bd}
+C {lab_pin.sym} 1380 800 0 0 {name=l58 lab=bd}
+C {lab_pin.sym} 1420 830 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 1420 800 0 1 {name=l60 lab=VSS}
+T {strong inversion, 1 uA} 1490 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 960 0 0 {name=Mbs l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 930 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 1380 960 0 0 {name=l62 lab=ibias}
+C {lab_pin.sym} 1420 990 0 1 {name=l63 lab=bd}
+C {lab_pin.sym} 1420 960 0 1 {name=l64 lab=VDD}
+T {1 uA} 1490 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1120 0 0 {name=Mba l=80u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1090 0 1 {name=l65 lab=xa}
+C {lab_pin.sym} 1380 1120 0 0 {name=l66 lab=bd}
+C {lab_pin.sym} 1420 1150 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 1420 1120 0 1 {name=l68 lab=VSS}
+T {0.5 uA, 160 um2 so its mismatch stays near 1 mV at the input} 1490 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1280 0 0 {name=Mbb l=80u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1250 0 1 {name=l69 lab=xb}
+C {lab_pin.sym} 1380 1280 0 0 {name=l70 lab=bd}
+C {lab_pin.sym} 1420 1310 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 1420 1280 0 1 {name=l72 lab=VSS}
+T {matched to XMba} 1490 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 1440 0 0 {name=Rnc w=1e-6 l=483e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 1410 0 1 {name=l73 lab=ncs}
+C {lab_pin.sym} 1400 1470 0 1 {name=l74 lab=VSS}
+T {125 kohm, 0.25 V across the bottom sources} 1470 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1600 0 0 {name=Mncd l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1570 0 1 {name=l75 lab=ncb}
+C {lab_pin.sym} 1380 1600 0 0 {name=l76 lab=ncb}
+C {lab_pin.sym} 1420 1630 0 1 {name=l77 lab=ncs}
+C {lab_pin.sym} 1420 1600 0 1 {name=l78 lab=VSS}
+T {cascode bias, 2 uA} 1490 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1760 0 0 {name=Mncs l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1730 0 1 {name=l79 lab=VDD}
+C {lab_pin.sym} 1380 1760 0 0 {name=l80 lab=ibias}
+C {lab_pin.sym} 1420 1790 0 1 {name=l81 lab=ncb}
+C {lab_pin.sym} 1420 1760 0 1 {name=l82 lab=VDD}
+T {2 uA} 1490 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1920 0 0 {name=Mka l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1890 0 1 {name=l83 lab=na}
+C {lab_pin.sym} 1380 1920 0 0 {name=l84 lab=ncb}
+C {lab_pin.sym} 1420 1950 0 1 {name=l85 lab=xa}
+C {lab_pin.sym} 1420 1920 0 1 {name=l86 lab=VSS}
+T {cascode, low-impedance node xa} 1490 1910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2080 0 0 {name=Mkb l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 2050 0 1 {name=l87 lab=o}
+C {lab_pin.sym} 1380 2080 0 0 {name=l88 lab=ncb}
+C {lab_pin.sym} 1420 2110 0 1 {name=l89 lab=xb}
+C {lab_pin.sym} 1420 2080 0 1 {name=l90 lab=VSS}
+T {cascode, Cc returns to its source} 1490 2070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2240 0 0 {name=Mpa l=40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 2210 0 1 {name=l91 lab=VDD}
+C {lab_pin.sym} 1380 2240 0 0 {name=l92 lab=na}
+C {lab_pin.sym} 1420 2270 0 1 {name=l93 lab=na}
+C {lab_pin.sym} 1420 2240 0 1 {name=l94 lab=VDD}
+T {mirror, 80 um2 for matching} 1490 2230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2400 0 0 {name=Mpb l=40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 2370 0 1 {name=l95 lab=VDD}
+C {lab_pin.sym} 1380 2400 0 0 {name=l96 lab=na}
+C {lab_pin.sym} 1420 2430 0 1 {name=l97 lab=o}
+C {lab_pin.sym} 1420 2400 0 1 {name=l98 lab=VDD}
+T {matched to XMpa} 1490 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 2560 0 0 {name=Cc model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 2530 0 1 {name=l99 lab=xb}
+C {lab_pin.sym} 1400 2590 0 1 {name=l100 lab=gn}
+T {20 pF, returned to the cascode node so o carries only tens of fF} 1470 2550 0 0 0.2 0.2 {}
+T {pull-up} 2740 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=Mpu l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 1 {name=l101 lab=pur}
+C {lab_pin.sym} 2780 0 0 0 {name=l102 lab=o}
+C {lab_pin.sym} 2820 30 0 1 {name=l103 lab=gn}
+C {lab_pin.sym} 2820 0 0 1 {name=l104 lab=VDD}
+T {absorbs the skew of the gn leg} 2890 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 160 0 0 {name=Rpu w=1e-6 l=193e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 130 0 1 {name=l105 lab=pus}
+C {lab_pin.sym} 2800 190 0 1 {name=l106 lab=pur}
+T {50 kohm, limits the pull device gm on gn} 2870 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 320 0 0 {name=Msw l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 290 0 1 {name=l107 lab=VDD}
+C {lab_pin.sym} 2780 320 0 0 {name=l108 lab=hold}
+C {lab_pin.sym} 2820 350 0 1 {name=l109 lab=pus}
+C {lab_pin.sym} 2820 320 0 1 {name=l110 lab=VDD}
+T {off while the gate is held and asleep} 2890 310 0 0 0.2 0.2 {}
+T {clamp of o} 2740 550 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 640 0 0 {name=Mir l=10u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 610 0 1 {name=l111 lab=clg}
+C {lab_pin.sym} 2780 640 0 0 {name=l112 lab=nb}
+C {lab_pin.sym} 2820 670 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 2820 640 0 1 {name=l114 lab=VSS}
+T {0.5 uA} 2890 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 800 0 0 {name=Mr2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 770 0 1 {name=l115 lab=r1}
+C {lab_pin.sym} 2780 800 0 0 {name=l116 lab=clg}
+C {lab_pin.sym} 2820 830 0 1 {name=l117 lab=clg}
+C {lab_pin.sym} 2820 800 0 1 {name=l118 lab=VDD}
+T {replica of XMcl} 2890 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 960 0 0 {name=Mr1 l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 930 0 1 {name=l119 lab=r1r}
+C {lab_pin.sym} 2780 960 0 0 {name=l120 lab=r1}
+C {lab_pin.sym} 2820 990 0 1 {name=l121 lab=r1}
+C {lab_pin.sym} 2820 960 0 1 {name=l122 lab=VDD}
+T {replica of XMpu} 2890 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 1120 0 0 {name=Rr1 w=1e-6 l=193e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 1090 0 1 {name=l123 lab=VDD}
+C {lab_pin.sym} 2800 1150 0 1 {name=l124 lab=r1r}
+T {replica of XRpu} 2870 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1280 0 0 {name=Mcl l=1u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1250 0 1 {name=l125 lab=o}
+C {lab_pin.sym} 2780 1280 0 0 {name=l126 lab=clg}
+C {lab_pin.sym} 2820 1310 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 2820 1280 0 1 {name=l128 lab=VDD}
+T {holds o where XMpu carries about 0.5 uA} 2890 1270 0 0 0.2 0.2 {}
+T {ready} 4140 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 4200 0 0 0 {name=Rt w=1e-6 l=533e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4200 -30 0 1 {name=l129 lab=vt}
+C {lab_pin.sym} 4200 30 0 1 {name=l130 lab=VSS}
+T {138 kohm, 80 % of the floor} 4270 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 160 0 0 {name=Mvt l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 130 0 1 {name=l131 lab=VDD}
+C {lab_pin.sym} 4180 160 0 0 {name=l132 lab=ibias}
+C {lab_pin.sym} 4220 190 0 1 {name=l133 lab=vt}
+C {lab_pin.sym} 4220 160 0 1 {name=l134 lab=VDD}
+T {5 uA} 4290 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 320 0 0 {name=Mqt l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 290 0 1 {name=l135 lab=VDD}
+C {lab_pin.sym} 4180 320 0 0 {name=l136 lab=ibias}
+C {lab_pin.sym} 4220 350 0 1 {name=l137 lab=qt}
+C {lab_pin.sym} 4220 320 0 1 {name=l138 lab=VDD}
+T {1 uA} 4290 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 480 0 0 {name=Mq1 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 450 0 1 {name=l139 lab=qt}
+C {lab_pin.sym} 4180 480 0 0 {name=l140 lab=vs}
+C {lab_pin.sym} 4220 510 0 1 {name=l141 lab=c}
+C {lab_pin.sym} 4220 480 0 1 {name=l142 lab=VDD}
+T {comparator} 4290 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 640 0 0 {name=Mq2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 610 0 1 {name=l143 lab=qt}
+C {lab_pin.sym} 4180 640 0 0 {name=l144 lab=vt}
+C {lab_pin.sym} 4220 670 0 1 {name=l145 lab=ql}
+C {lab_pin.sym} 4220 640 0 1 {name=l146 lab=VDD}
+T {comparator} 4290 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 800 0 0 {name=Mql l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 770 0 1 {name=l147 lab=ql}
+C {lab_pin.sym} 4180 800 0 0 {name=l148 lab=ql}
+C {lab_pin.sym} 4220 830 0 1 {name=l149 lab=VSS}
+C {lab_pin.sym} 4220 800 0 1 {name=l150 lab=VSS}
+T {load} 4290 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 960 0 0 {name=Mqo l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 930 0 1 {name=l151 lab=c}
+C {lab_pin.sym} 4180 960 0 0 {name=l152 lab=ql}
+C {lab_pin.sym} 4220 990 0 1 {name=l153 lab=VSS}
+C {lab_pin.sym} 4220 960 0 1 {name=l154 lab=VSS}
+T {load} 4290 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 1120 0 0 {name=Mqn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 1090 0 1 {name=l155 lab=c}
+C {lab_pin.sym} 4180 1120 0 0 {name=l156 lab=hold}
+C {lab_pin.sym} 4220 1150 0 1 {name=l157 lab=VSS}
+C {lab_pin.sym} 4220 1120 0 1 {name=l158 lab=VSS}
+T {holds ready low while held and asleep} 4290 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 1280 0 0 {name=Mi1p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 1250 0 1 {name=l159 lab=VDD}
+C {lab_pin.sym} 4180 1280 0 0 {name=l160 lab=c}
+C {lab_pin.sym} 4220 1310 0 1 {name=l161 lab=r1b}
+C {lab_pin.sym} 4220 1280 0 1 {name=l162 lab=VDD}
+T {inverter} 4290 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 1440 0 0 {name=Mi1n l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 1410 0 1 {name=l163 lab=r1b}
+C {lab_pin.sym} 4180 1440 0 0 {name=l164 lab=c}
+C {lab_pin.sym} 4220 1470 0 1 {name=l165 lab=VSS}
+C {lab_pin.sym} 4220 1440 0 1 {name=l166 lab=VSS}
+T {inverter} 4290 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 1600 0 0 {name=Mi2p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 1570 0 1 {name=l167 lab=VDD}
+C {lab_pin.sym} 4180 1600 0 0 {name=l168 lab=r1b}
+C {lab_pin.sym} 4220 1630 0 1 {name=l169 lab=ready}
+C {lab_pin.sym} 4220 1600 0 1 {name=l170 lab=VDD}
+T {output inverter} 4290 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 1760 0 0 {name=Mi2n l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 1730 0 1 {name=l171 lab=ready}
+C {lab_pin.sym} 4180 1760 0 0 {name=l172 lab=r1b}
+C {lab_pin.sym} 4220 1790 0 1 {name=l173 lab=VSS}
+C {lab_pin.sym} 4220 1760 0 1 {name=l174 lab=VSS}
+T {output inverter} 4290 1750 0 0 0.2 0.2 {}
+T {estimated wire loads} 5540 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 5600 0 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 5600 -30 0 1 {name=l175 lab=vs}
+C {lab_pin.sym} 5600 30 0 1 {name=l176 lab=VSS}
+T {estimated wire load, 20 fF} 5670 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5600 160 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 5600 130 0 1 {name=l177 lab=o}
+C {lab_pin.sym} 5600 190 0 1 {name=l178 lab=VSS}
+T {estimated wire load, 10 fF} 5670 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5600 320 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 5600 290 0 1 {name=l179 lab=xb}
+C {lab_pin.sym} 5600 350 0 1 {name=l180 lab=VSS}
+T {estimated wire load, 10 fF} 5670 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5600 480 0 0 {name=Cw5 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 5600 450 0 1 {name=l181 lab=ns}
+C {lab_pin.sym} 5600 510 0 1 {name=l182 lab=VSS}
+T {estimated wire load, 30 fF} 5670 470 0 0 0.2 0.2 {}

@@ -29,7 +29,7 @@ xout VDD VSS gp gn OUT PS NS output_stage
 xcomp x1 gp gn OUT VSS compensation
 
 * floor loops
-xfp VDD VSS gp PSF iref_fp ib_fp ready_p sleepb hold holdb floor_p
-xfn VDD VSS gn NSF iref_fn ib_fn ready_n sleep hold holdb floor_n
+xfp VDD VSS gp PSF vcb iref_fp ib_fp ready_p holdb floor_p
+xfn VDD VSS gn NSF vcb iref_fn ib_fn ready_n hold floor_n
 
 .ends pocalm_analog

@@ -51,7 +51,50 @@ def test_gain_needs_input_tone():
 # distortion
 def test_thd_of_known_third():
     t, v = tone(0.5, harmonic=0.5e-3, offset=0.9)
-    assert measure.thd_db(t, v, FREQ, 1 / FREQ, 1) == pytest.approx(-60.0, abs=0.05)
+    assert measure.thd_db(t, v, FREQ, 1 / FREQ) == pytest.approx(-60.0, abs=0.05)
+
+
+def test_thd_of_square_counts_every_harmonic():
+    # a square wave's THD is sqrt(pi^2/8 - 1), -6.31 dB; harmonics 2 to 10 alone give -7.36 dB
+    t = np.linspace(0, 2 / FREQ, 40001)
+    v = np.where((t * FREQ) % 1.0 < 0.5, 1.0, -1.0)
+    expected = 10 * math.log10(math.pi ** 2 / 8 - 1)
+    assert measure.thd_db(t, v, FREQ, 0.5 / FREQ) == pytest.approx(expected, abs=0.1)
+
+
+def test_thd_counts_high_harmonic_and_band_leaves_it_out():
+    # the 25th harmonic at 27 kHz lies outside the 24 kHz band
+    t = np.linspace(0, 2 / FREQ, 40001)
+    w = 2 * math.pi * FREQ * t
+    v = np.sin(w) + 1e-3 * np.sin(25 * w) + 1e-4 * np.sin(3 * w)
+    assert measure.thd_db(t, v, FREQ, 0.3 / FREQ) == pytest.approx(10 * math.log10(1e-6 + 1e-8), abs=0.05)
+    assert measure.thd_db(t, v, FREQ, 0.3 / FREQ, bandwidth=24e3) == pytest.approx(-80.0, abs=0.1)
+
+
+def test_thd_of_clipped_sine_on_uneven_points():
+    # a sine clipped at 80 % of its peak, on uneven points as a simulator writes them
+    rng = np.random.default_rng(7)
+    t = np.sort(np.concatenate(([0.0, 2 / FREQ], rng.uniform(0, 2 / FREQ, 30000))))
+    v = np.clip(np.sin(2 * math.pi * FREQ * t), -0.8, 0.8)
+    fine = np.linspace(0, 1 / FREQ, 200000, endpoint=False)
+    reference = np.clip(np.sin(2 * math.pi * FREQ * fine), -0.8, 0.8)
+    spectrum = np.fft.rfft(reference) / len(fine)
+    expected = 10 * math.log10(np.sum(np.abs(2 * spectrum[2:]) ** 2) / abs(2 * spectrum[1]) ** 2)
+    assert measure.thd_db(t, v, FREQ, 0.5 / FREQ) == pytest.approx(expected, abs=0.2)
+
+
+def test_thd_needs_full_period():
+    t, v = tone(0.5, periods=1)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(t, v, FREQ, 0.5 / FREQ)
+
+
+def test_least_share_of_idle_device():
+    t = np.linspace(0, 1e-3, 1001)
+    current = 0.6e-3 - 0.45e-3 * np.clip(np.sin(2 * math.pi * 1e3 * t), 0, None)
+    assert measure.least_share(t, current, 0.6e-3, 0, 1e-3) == pytest.approx(0.25, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.least_share(t, current, 0.0, 0, 1e-3)
 
 
 # largest step
@@ -70,10 +113,29 @@ def test_largest_step_either_direction():
     assert measure.largest_step(t, falling, 20e-6, 0, 1e-3) == pytest.approx(0.004)
 
 
+def test_largest_step_sees_short_pulse_between_grid_points():
+    # an 8 mV pulse of 0.3 us that a 1 us grid never samples
+    t = np.concatenate((np.arange(0, 100e-6, 1e-6), [100.2e-6, 100.3e-6, 100.5e-6, 100.6e-6],
+                        np.arange(101e-6, 300e-6, 1e-6)))
+    v = np.zeros_like(t)
+    v[(t > 100.25e-6) & (t < 100.55e-6)] = 8e-3
+    assert measure.largest_step(t, v, 20e-6, 0, 299e-6) == pytest.approx(8e-3)
+
+
+def test_largest_step_takes_max_minus_min_in_window():
+    # a dip then a rise inside 20 us: max - min is 6 mV, the end points differ by 1 mV
+    t = np.linspace(0, 100e-6, 1001)
+    v = np.zeros_like(t)
+    v[(t > 40e-6) & (t < 45e-6)] = -5e-3
+    v[(t > 50e-6) & (t < 55e-6)] = 1e-3
+    assert measure.largest_step(t, v, 20e-6, 0, 100e-6) == pytest.approx(6e-3)
+    assert measure.largest_step(t, -v, 20e-6, 0, 100e-6) == pytest.approx(6e-3)
+
+
 def test_largest_step_window_outside():
     t = np.linspace(0, 1e-3, 101)
     with pytest.raises(measure.MeasureError):
-        measure.largest_step(t, t, 20e-6, 0, 2e-3)
+        measure.largest_step(t, t, 20e-6, 0.995e-3, 2e-3)
 
 
 # settling
@@ -121,9 +183,28 @@ def test_crossover_of_two_pole_loop():
 
 
 def test_crossover_needs_gain():
-    f, mag, phase = one_pole_loop(-10, 100.0, 1e6)
+    f, mag, phase = one_pole_loop(15, 100.0, 1e6)
     with pytest.raises(measure.MeasureError):
         measure.crossover(f, mag, phase)
+
+
+def test_crossover_of_unstable_three_pole_loop_is_negative():
+    # 80 dB with poles at 100 Hz, 10 kHz and 10 kHz: 46 kHz crossover, -65.6 deg of margin
+    f = np.logspace(1, 8, 701)
+    h = 1e4 / (1 + 1j * f / 100.0) / (1 + 1j * f / 1e4) ** 2
+    mag = 20 * np.log10(np.abs(h))
+    wrapped = np.degrees(np.angle(h))
+    ugf, margin = measure.crossover(f, mag, wrapped)
+    expected = 180 - math.degrees(math.atan(ugf / 100.0) + 2 * math.atan(ugf / 1e4))
+    assert ugf == pytest.approx(46.4e3, rel=0.02)
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert margin < -60
+
+
+def test_crossover_refuses_positive_feedback():
+    f, mag, phase = one_pole_loop(60, 100.0, 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.crossover(f, mag, phase + 180.0)
 
 
 # worst pair
@@ -136,7 +217,7 @@ def test_largest_pair_voltage_picks_worst_in_both_orders():
 def test_floor_loop_picks_lower_margin(tmp_path):
     f, mag_good, phase_good = one_pole_loop(60, 1e3, 1e8)
     _, mag_bad, phase_bad = one_pole_loop(60, 1e3, 1.5e6)
-    # p is worse when acting, n is worse near the common
+    # p is worse when acting, n is worse at the idle point
     columns = [mag_good, phase_good, mag_bad, phase_bad, mag_bad, phase_bad, mag_good, phase_good]
     write_table(tmp_path / "floor_loop.txt", f, columns)
     import io
@@ -208,3 +289,32 @@ def test_garbled_params_fail(tmp_path):
 def test_cli_fails_without_data(tmp_path):
     assert measure.main(["measure.py", "thd", str(tmp_path)]) == 1
     assert measure.main(["measure.py", "nobench", str(tmp_path)]) == 1
+
+
+# thd bench
+def write_thd_bench(folder, dip_p, dip_n):
+    t = np.linspace(0, 3 / FREQ, 30001)
+    w = 2 * math.pi * FREQ * t
+    out = 0.9 - 0.5 * np.sin(w)
+    vin = 0.9 + 0.5 * np.sin(w)
+    imp = 0.6e-3 * (1 - (1 - dip_p) * np.clip(-np.sin(w), 0, None))
+    imn = -0.6e-3 * (1 - (1 - dip_n) * np.clip(np.sin(w), 0, None))
+    write_table(folder / "thd.txt", t, [out, vin, imp, imn])
+    (folder / "thd.params").write_text(f"freq {FREQ}\n")
+
+
+@pytest.mark.parametrize("dip_p, dip_n", [(0.3, 0.6), (0.6, 0.3)])
+def test_thd_bench_reports_worse_idle_side(tmp_path, capsys, dip_p, dip_n):
+    write_thd_bench(tmp_path, dip_p, dip_n)
+    measure.thd(str(tmp_path))
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["least_share"]) == pytest.approx(0.3, abs=1e-3)
+    assert float(figures["least_p_share"]) == pytest.approx(dip_p, abs=1e-3)
+    assert float(figures["floor_n_ma"]) == pytest.approx(0.6, abs=1e-6)
+
+
+def test_thd_bench_fails_without_currents(tmp_path):
+    t, v = tone(0.5)
+    write_table(tmp_path / "thd.txt", t, [v, v])
+    (tmp_path / "thd.params").write_text(f"freq {FREQ}\n")
+    assert measure.main(["measure.py", "thd", str(tmp_path)]) == 1
