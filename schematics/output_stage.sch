@@ -37,23 +37,3 @@ C {lab_pin.sym} -20 480 0 0 {name=l14 lab=gn}
 C {lab_pin.sym} 20 510 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 480 0 1 {name=l16 lab=VSS}
 T {1:25 sense copy, 4 units at the centroid of XMN} 90 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 640 0 0 {name=Cw1 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 0 610 0 1 {name=l17 lab=gp}
-C {lab_pin.sym} 0 670 0 1 {name=l18 lab=VSS}
-T {estimated wire load, 100 fF} 70 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=Cw2 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 0 770 0 1 {name=l19 lab=gn}
-C {lab_pin.sym} 0 830 0 1 {name=l20 lab=VSS}
-T {estimated wire load, 60 fF} 70 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 960 0 0 {name=Cw3 model=cparasitic C=200f spiceprefix=X}
-C {lab_pin.sym} 0 930 0 1 {name=l21 lab=OUT}
-C {lab_pin.sym} 0 990 0 1 {name=l22 lab=VSS}
-T {estimated wire load, 200 fF} 70 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1120 0 0 {name=Cw4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1090 0 1 {name=l23 lab=ps}
-C {lab_pin.sym} 0 1150 0 1 {name=l24 lab=VSS}
-T {estimated wire load, 20 fF} 70 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1280 0 0 {name=Cw5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1250 0 1 {name=l25 lab=ns}
-C {lab_pin.sym} 0 1310 0 1 {name=l26 lab=VSS}
-T {estimated wire load, 20 fF} 70 1270 0 0 0.2 0.2 {}
