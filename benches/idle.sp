@@ -3,6 +3,7 @@
 .include $ROOT/spice/pocalm_analog.spice
 .include $ROOT/benches/lib/sources.spice
 .include $ROOT/benches/lib/fixture.spice
+.include $ROOT/benches/lib/meters.spice
 
 vin in1 cm 0
 rin in1 IN 10
@@ -10,12 +11,14 @@ rin in1 IN 10
 rload OUT cm 16
 cload OUT cm 100p
 
-xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d unclamp_d unmute_d ready_p_d ready_n_d OUT ps ps ns ns pocalm_analog
+xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d unclamp_d unmute_d ready_p_d ready_n_d OUT ps psf ns nsf VDDO VSSO pocalm_analog
 
 .control
-save v(OUT) v(HPCS) i(vdd) i(vddd) @n.xdut.xout.xmp.nsg13_hv_pmos[ids] @n.xdut.xout.xmn.nsg13_hv_nmos[ids]
+save v(OUT) v(HPCS) i(vdd) i(vddd) i(vmp) i(vmn) i(vps) i(vns)
 tran 1u 300u 0 1u
-wrdata idle.txt v(OUT) v(HPCS) i(vdd) i(vddd) @n.xdut.xout.xmp.nsg13_hv_pmos[ids] @n.xdut.xout.xmn.nsg13_hv_nmos[ids]
+let imp = i(vmp) - i(vps)
+let imn = i(vmn) - i(vns)
+wrdata idle.txt v(OUT) v(HPCS) i(vdd) i(vddd) imp imn
 .endc
 
 .end

@@ -3,6 +3,7 @@
 .include $ROOT/spice/pocalm_analog.spice
 .include $ROOT/benches/lib/sources.spice
 .include $ROOT/benches/lib/fixture.spice
+.include $ROOT/benches/lib/meters.spice
 
 .param vpp=1 freq=1093.75
 .csparam freq={freq}
@@ -15,12 +16,14 @@ rin in1 IN 10
 rload OUT cm 16
 cload OUT cm 100p
 
-xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d unclamp_d unmute_d ready_p_d ready_n_d OUT ps ps ns ns pocalm_analog
+xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d unclamp_d unmute_d ready_p_d ready_n_d OUT ps psf ns nsf VDDO VSSO pocalm_analog
 
 .control
-save v(OUT) v(IN) @n.xdut.xout.xmp.nsg13_hv_pmos[ids] @n.xdut.xout.xmn.nsg13_hv_nmos[ids]
+save v(OUT) v(IN) i(vmp) i(vmn) i(vps) i(vns)
 tran 0.1u $&tstop 0 0.1u
-wrdata thd.txt v(OUT) v(IN) @n.xdut.xout.xmp.nsg13_hv_pmos[ids] @n.xdut.xout.xmn.nsg13_hv_nmos[ids]
+let imp = i(vmp) - i(vps)
+let imn = i(vmn) - i(vns)
+wrdata thd.txt v(OUT) v(IN) imp imn
 echo "freq $&freq" > thd.params
 .endc
 

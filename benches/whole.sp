@@ -1,7 +1,6 @@
 * Pocalm whole driver, wake, tone and power-down
 
 .include $ROOT/spice/pocalm_analog.spice
-.include $ROOT/spice/pocalm_core.spice
 .include $ROOT/benches/lib/sequencer_cosim.spice
 
 .param freq=1093.75 period={1/freq} vrest=0.02 vtone=0.5
@@ -17,6 +16,7 @@ vdd VDD 0 pwl(0 0 10u {vdd})
 vddd VDDD 0 pwl(0 0 10u {vdig})
 
 .include $ROOT/benches/lib/sources.spice
+.include $ROOT/benches/lib/meters.spice
 
 * input: rests 20 mV above the common, two periods of tone
 vrest inrest cm {vrest}
@@ -38,12 +38,16 @@ rrst rsts RST_N 1k
 rload OUT cm 16
 cload OUT cm 100p
 
-xdut VDD 0 VDDD IN OUT HPCS IREF EN CLK RST_N READY pocalm_core
+* the core wired as pocalm_core wires it, with its output stage metered
+xanalog VDD 0 VDDD IN OUT HPCS IREF EN bias_en floor_en unclamp unmute ready_p ready_n OUT ps psf ns nsf VDDO VSSO pocalm_analog
+xseq VDDD 0 CLK RST_N EN ready_p ready_n bias_en floor_en unclamp unmute READY seq_cosim
 
 .control
-save v(OUT) v(IN) v(HPCS) v(EN) v(READY) v(xdut.unclamp) v(xdut.ready_p) v(xdut.ready_n) i(vdd) @n.xdut.xanalog.xout.xmp.nsg13_hv_pmos[ids] @n.xdut.xanalog.xout.xmn.nsg13_hv_nmos[ids]
+save v(OUT) v(IN) v(HPCS) v(EN) v(READY) v(unclamp) v(ready_p) v(ready_n) i(vdd) i(vmp) i(vmn) i(vps) i(vns)
 tran 0.5u $&tstop 0 1u uic
-wrdata whole.txt v(OUT) v(IN) v(HPCS) v(EN) v(READY) v(xdut.unclamp) v(xdut.ready_p) v(xdut.ready_n) i(vdd) @n.xdut.xanalog.xout.xmp.nsg13_hv_pmos[ids] @n.xdut.xanalog.xout.xmn.nsg13_hv_nmos[ids]
+let imp = i(vmp) - i(vps)
+let imn = i(vmn) - i(vns)
+wrdata whole.txt v(OUT) v(IN) v(HPCS) v(EN) v(READY) v(unclamp) v(ready_p) v(ready_n) i(vdd) imp imn
 echo "ten $&ten ttone $&ttone tsleep $&tsleep freq $&freq" > whole.params
 .endc
 

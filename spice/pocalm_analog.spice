@@ -1,8 +1,9 @@
 * Pocalm analog core
 
 * OUTF, PSF and NSF return the main loop and the two floor loops. The level above ties
-* them to OUT, PS and NS, and the loop benches break them there.
-.subckt pocalm_analog VDD VSS VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d unclamp_d unmute_d ready_p_d ready_n_d OUTF PS PSF NS NSF
+* them to OUT, PS and NS, and the loop benches break them there. VDDO and VSSO supply the
+* output stage alone, so a bench can meter MP and MN once the stage is drawn.
+.subckt pocalm_analog VDD VSS VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d unclamp_d unmute_d ready_p_d ready_n_d OUTF PS PSF NS NSF VDDO VSSO
 
 * level shifters from the sequencer
 xlu_en VDD VSS VDDD EN wake level_up
@@ -25,7 +26,7 @@ xcb VDD VSS HPCS vcb ib_cb sleepb cm_buffer
 xfb IN mid inn OUTF VSS feedback
 xs1 VDD VSS vcb inn x1 ib_s1 sleep sleepb HPCS stage1
 xs2 VDD VSS x1 ref2 gp gn ib_s2 sleep sleepb hold holdb stage2
-xout VDD VSS gp gn OUT PS NS output_stage
+xout VDDO VSSO gp gn OUT PS NS output_stage
 xcomp x1 gp gn OUT VSS compensation
 
 * floor loops
