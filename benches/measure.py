@@ -270,11 +270,35 @@ def idle(folder, vdd, vdig):
 
 
 def stress(folder):
-    names = ["inp", "inn", "fa", "fb", "tail", "out", "idd"]
+    names = ["inp", "inn", "fa", "fb", "tail", "out", "idd", "ready"]
     table = load_wrdata(os.path.join(folder, "stress.txt"), names)
-    # bulk is tied to the tail, so gate, drain and source pairs cover every terminal pair
-    worst = max(largest_pair_voltage(table, ["inp", "fa", "tail"]), largest_pair_voltage(table, ["inn", "fb", "tail"]))
-    report("lv_pair_v", worst)
+    run = load_params(os.path.join(folder, "stress.params"))
+    for key in ("state", "tstop", "ready_by", "vdig"):
+        if key not in run:
+            raise MeasureError(f"stress.params gives no {key}")
+    t = table["time"]
+
+    # a run cut short by a failed time step must not pass
+    if t[-1] < run["tstop"] * (1 - 1e-6):
+        raise MeasureError(f"state {run['state']:g} ended at {t[-1] * 1e3:.4g} ms, short of {run['tstop'] * 1e3:.4g} ms")
+
+    # the awake states count only if the wake has finished
+    if value_at(t, table["ready"], run["ready_by"]) < run["vdig"] / 2:
+        raise MeasureError(f"state {run['state']:g}: READY is low at {run['ready_by'] * 1e3:.4g} ms")
+
+    # The bulk is tied to the tail, so gate, drain and tail pairs cover every terminal pair.
+    worst = {}
+    for device, gate, drain in (("a", "inp", "fa"), ("b", "inn", "fb")):
+        for first, second in ((gate, drain), (gate, "tail"), (drain, "tail")):
+            across = np.abs(table[first] - table[second])
+            k = int(np.argmax(across))
+            if device not in worst or across[k] > worst[device][0]:
+                worst[device] = (float(across[k]), float(t[k]))
+    print(f"lv_pair_a_v = {worst['a'][0]:.6g}")
+    print(f"lv_pair_b_v = {worst['b'][0]:.6g}")
+    value, when = max(worst.values())
+    print(f"lv_pair_ms = {when * 1e3:.6g}")
+    report("lv_pair_v", value)
 
 
 NOISE_PARTS = ("flicker", "ibd", "ibs", "idid", "ididedge", "igd", "igig", "igs",

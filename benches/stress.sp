@@ -4,7 +4,47 @@
 .include $ROOT/spice/pocalm_core.spice
 .include $ROOT/benches/lib/sequencer_cosim.spice
 
+* state 1: VDD ramp with EN low, clocked wake, 1 Vpp tone, RST_N and EN low at a tone peak
+* state 2: from the awake operating point, tones of 1.2, 1.4 and 2 Vpp and a step overload
+*          of each sign
+* state 3: VDD ramp with EN low, clocked wake, CLK stopped, EN low, then EN high again
+*          while CLK is still stopped
+.param state=1
 .param freq=1093.75 period={1/freq}
+.param ten=120u tclkstop=1.02m ttone=1.05m tpeak={ttone + period/4} tsleep=1.05m twake=1.6m
+.param ttones=50u tstep={ttones + 3*period + 200u}
+.param tstop={state == 1 ? tpeak + 700u : state == 2 ? tstep + 500u : twake + 500u}
+.param treadyby={state == 2 ? 0 : state == 1 ? ttone : tsleep}
+.csparam state={state}
+.csparam tstop={tstop}
+.csparam treadyby={treadyby}
+.csparam vdig={vdig}
+
+.if (state == 2)
+
+.include $ROOT/benches/lib/sources.spice
+.include $ROOT/benches/lib/fixture.spice
+
+* tones of 1.2, 1.4 and 2 Vpp, one period each, then a step overload of each sign
+vt12 i1 cm dc 0 sin(0 0.6 {freq} {ttones})
+vt12e i2 i1 dc 0 sin(0 -0.6 {freq} {ttones + period})
+vt14 i3 i2 dc 0 sin(0 0.7 {freq} {ttones + period})
+vt14e i4 i3 dc 0 sin(0 -0.7 {freq} {ttones + 2*period})
+vt20 i5 i4 dc 0 sin(0 1.0 {freq} {ttones + 2*period})
+vt20e i6 i5 dc 0 sin(0 -1.0 {freq} {ttones + 3*period})
+vstep i7 i6 pwl(0 0 {tstep} 0 {tstep + 1u} 0.8 {tstep + 100u} 0.8 {tstep + 101u} -0.8
++ {tstep + 200u} -0.8 {tstep + 201u} 0)
+rin i7 IN 10
+
+rload OUT cm 16
+cload OUT cm 100p
+
+xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d unclamp_d unmute_d ready_p_d ready_n_d OUT ps ps ns ns pocalm_analog
+
+* READY stands for the awake state that the fixture holds
+rready awake READY 1k
+
+.else
 
 * VDD ramps up with EN low
 vdd VDD 0 pwl(0 0 100u {vdd})
@@ -12,34 +52,26 @@ vddd VDDD 0 pwl(0 0 100u {vdig})
 
 .include $ROOT/benches/lib/sources.spice
 
-* tones of 1.2, 1.4 and 2 Vpp, a step overload, then 1 Vpp for the reset at a peak
-vt12 i1 cm dc 0 sin(0 0.6 {freq} 1m)
-vt12e i2 i1 dc 0 sin(0 -0.6 {freq} {1m + period})
-vt14 i3 i2 dc 0 sin(0 0.7 {freq} {1m + period})
-vt14e i4 i3 dc 0 sin(0 -0.7 {freq} {1m + 2*period})
-vt20 i5 i4 dc 0 sin(0 1.0 {freq} {1m + 2*period})
-vt20e i6 i5 dc 0 sin(0 -1.0 {freq} {1m + 3*period})
-vstep i7 i6 pwl(0 0 3.9m 0 3.901m 0.8 4.0m 0.8 4.001m 0)
-vt10 i8 i7 dc 0 sin(0 0.5 {freq} 4.2m)
-vt10e i9 i8 dc 0 sin(0 -0.5 {freq} {4.2m + period})
-rin i9 IN 10
+* 1 Vpp tone, after READY at every corner
+vtone i1 cm dc 0 sin(0 {state == 1 ? 0.5 : 0} {freq} {ttone})
+rin i1 IN 10
 
-* The clock runs for the first wake, for the wake at 7 ms until it stops at 7.8 ms, and
-* again from 8.6 ms. It is stopped through the tones, where the sequencer has nothing
-* to do, because every clock edge costs the transistor circuit about 20 time steps.
-vclk1 c1 0 pulse(0 {vdig} 0.5u 20n 20n 0.48u 1u 1000)
-vclk2 c2 c1 pulse(0 {vdig} 6.9005m 20n 20n 0.48u 1u 900)
-vclk3 c3 c2 pulse(0 {vdig} 8.6005m 20n 20n 0.48u 1u)
-rclk c3 CLK 100
+* The host runs CLK from EN high until READY, and never after tclkstop, because
+* every clock edge costs the transistor circuit about 20 time steps.
+vclkraw clkraw 0 pulse(0 {vdig} {ten - 4.5u} 20n 20n 0.48u 1u {(tclkstop - ten) / 1u + 4})
+bclk clks 0 v = v(clkraw) * max(0, min(1, 1 - v(READY) / {vdig}))
+rclk clks CLK 100
 
-* EN: wake at 200 us, low with the reset at the tone peak, wake, low with CLK stopped,
-* then high again while CLK is still stopped
-ven ens 0 pwl(0 0 200u 0 200.02u {vdig} {4.2m + period/4} {vdig} {4.2m + period/4 + 20n} 0
-+ 7.0m 0 7.00002m {vdig} 7.9m {vdig} 7.90002m 0 8.3m 0 8.30002m {vdig})
+* EN high at ten. State 1 drops EN and RST_N together at the tone peak and lifts
+* RST_N after 10 us. State 3 drops EN with CLK stopped and lifts it again at twake.
+.if (state == 1)
+ven ens 0 pwl(0 0 {ten} 0 {ten + 20n} {vdig} {tpeak} {vdig} {tpeak + 20n} 0)
+vrst rsts 0 pwl(0 {vdig} {tpeak} {vdig} {tpeak + 20n} 0 {tpeak + 10u} 0 {tpeak + 10.02u} {vdig})
+.else
+ven ens 0 pwl(0 0 {ten} 0 {ten + 20n} {vdig} {tsleep} {vdig} {tsleep + 20n} 0 {twake} 0 {twake + 20n} {vdig})
+vrst rsts 0 {vdig}
+.endif
 ren ens EN 1k
-
-* RST_N low for 10 us at the tone peak
-vrst rsts 0 pwl(0 {vdig} {4.2m + period/4} {vdig} {4.2m + period/4 + 20n} 0 {4.2m + period/4 + 10u} 0 {4.2m + period/4 + 10.02u} {vdig})
 rrst rsts RST_N 1k
 
 rload OUT cm 16
@@ -47,10 +79,22 @@ cload OUT cm 100p
 
 xdut VDD 0 VDDD IN OUT HPCS IREF EN CLK RST_N READY pocalm_core
 
+.endif
+
 .control
-save v(xdut.xanalog.vcb) v(xdut.xanalog.inn) v(xdut.xanalog.xs1.fa) v(xdut.xanalog.xs1.fb) v(xdut.xanalog.xs1.tail) v(OUT) i(vdd)
-tran 1u 9.4m 0 1u
-wrdata stress.txt v(xdut.xanalog.vcb) v(xdut.xanalog.inn) v(xdut.xanalog.xs1.fa) v(xdut.xanalog.xs1.fb) v(xdut.xanalog.xs1.tail) v(OUT) i(vdd)
+if $&state = 2
+  save v(xdut.vcb) v(xdut.inn) v(xdut.xs1.fa) v(xdut.xs1.fb) v(xdut.xs1.tail) v(OUT) i(vdd) v(READY)
+else
+  save v(xdut.xanalog.vcb) v(xdut.xanalog.inn) v(xdut.xanalog.xs1.fa) v(xdut.xanalog.xs1.fb) v(xdut.xanalog.xs1.tail) v(OUT) i(vdd) v(READY)
+end
+tran 1u $&tstop 0 0.5u
+if $&state = 2
+  wrdata stress.txt v(xdut.vcb) v(xdut.inn) v(xdut.xs1.fa) v(xdut.xs1.fb) v(xdut.xs1.tail) v(OUT) i(vdd) v(READY)
+else
+  wrdata stress.txt v(xdut.xanalog.vcb) v(xdut.xanalog.inn) v(xdut.xanalog.xs1.fa) v(xdut.xanalog.xs1.fb) v(xdut.xanalog.xs1.tail) v(OUT) i(vdd) v(READY)
+end
+echo "state $&state tstop $&tstop ready_by $&treadyby vdig $&vdig" > stress.params
+rusage time tranpoints
 .endc
 
 .end

@@ -15,22 +15,22 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=258e-6 l=258e-6 m=1
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=OUT}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=c1}
 T {Cm1 100 pF, crossover near 1 MHz with gm1 1.6 mS} 70 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 160 0 0 {name=R1 w=2e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 160 0 0 {name=R1 w=2e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 130 0 1 {name=l3 lab=c1}
 C {lab_pin.sym} 0 190 0 1 {name=l4 lab=x1}
-T {5.2 kohm nulling resistor, its zero near 300 kHz buys margin at the 0.8 MHz crossover} 70 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 320 0 0 {name=C2p model=cap_cmim w=33e-6 l=33e-6 m=1 spiceprefix=X}
+T {3.9 kohm nulling resistor, its zero near 400 kHz buys margin at the 0.8 MHz crossover and keeps 9 dB of gain margin with 100 pF alone} 70 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 320 0 0 {name=C2p model=cap_cmim w=47e-6 l=47e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 290 0 1 {name=l5 lab=OUT}
 C {lab_pin.sym} 0 350 0 1 {name=l6 lab=c2p}
-T {Cm2p 1.6 pF} 70 310 0 0 0.2 0.2 {}
+T {Cm2p 3.2 pF, damps the inner loop against the cascoded stage2's higher gain} 70 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=R2p w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 450 0 1 {name=l7 lab=c2p}
 C {lab_pin.sym} 0 510 0 1 {name=l8 lab=gp}
 T {2.6 kohm nulling resistor} 70 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 640 0 0 {name=C2n model=cap_cmim w=33e-6 l=33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 640 0 0 {name=C2n model=cap_cmim w=47e-6 l=47e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 610 0 1 {name=l9 lab=OUT}
 C {lab_pin.sym} 0 670 0 1 {name=l10 lab=c2n}
-T {Cm2n 1.6 pF, matched to Cm2p} 70 630 0 0 0.2 0.2 {}
+T {Cm2n 3.2 pF, matched to Cm2p} 70 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R2n w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 1 {name=l11 lab=c2n}
 C {lab_pin.sym} 0 830 0 1 {name=l12 lab=gn}

@@ -95,19 +95,19 @@ C {lab_pin.sym} 680 320 0 0 {name=l48 lab=ncb}
 C {lab_pin.sym} 720 350 0 1 {name=l49 lab=ncr}
 C {lab_pin.sym} 720 320 0 1 {name=l50 lab=VSS}
 T {narrow diode, sets the cascode gate} 790 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 480 0 0 {name=Rncd w=1e-6 l=110e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 480 0 0 {name=Rncd w=1e-6 l=145e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 450 0 1 {name=l51 lab=ncr}
 C {lab_pin.sym} 700 510 0 1 {name=l52 lab=VSS}
 T {29 kohm puts the folding nodes near 0.5 V} 770 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 640 0 0 {name=Mca l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 610 0 1 {name=l53 lab=x1}
-C {lab_pin.sym} 680 640 0 0 {name=l54 lab=ncb}
+C {lab_pin.sym} 680 640 0 0 {name=l54 lab=ncbg}
 C {lab_pin.sym} 720 670 0 1 {name=l55 lab=fa}
 C {lab_pin.sym} 720 640 0 1 {name=l56 lab=VSS}
 T {NMOS cascode, 20 uA, short L for speed} 790 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 800 0 0 {name=Mcb l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 770 0 1 {name=l57 lab=yb}
-C {lab_pin.sym} 680 800 0 0 {name=l58 lab=ncb}
+C {lab_pin.sym} 680 800 0 0 {name=l58 lab=ncbg}
 C {lab_pin.sym} 720 830 0 1 {name=l59 lab=fb}
 C {lab_pin.sym} 720 800 0 1 {name=l60 lab=VSS}
 T {matched to XMca} 790 790 0 0 0.2 0.2 {}
@@ -163,15 +163,15 @@ C {lab_pin.sym} 1380 480 0 0 {name=l90 lab=pcb}
 C {lab_pin.sym} 1420 510 0 1 {name=l91 lab=yb}
 C {lab_pin.sym} 1420 480 0 1 {name=l92 lab=VDD}
 T {matched to XMqa} 1490 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 640 0 0 {name=Mka l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 640 0 0 {name=Mka l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 610 0 1 {name=l93 lab=VDD}
-C {lab_pin.sym} 1380 640 0 0 {name=l94 lab=nbg}
+C {lab_pin.sym} 1380 640 0 0 {name=l94 lab=nb}
 C {lab_pin.sym} 1420 670 0 1 {name=l95 lab=fa}
 C {lab_pin.sym} 1420 640 0 1 {name=l96 lab=VSS}
 T {catch, holds fa at 0.3 V or above when clipped} 1490 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 800 0 0 {name=Mkb l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 800 0 0 {name=Mkb l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 1 {name=l97 lab=VDD}
-C {lab_pin.sym} 1380 800 0 0 {name=l98 lab=nbg}
+C {lab_pin.sym} 1380 800 0 0 {name=l98 lab=nb}
 C {lab_pin.sym} 1420 830 0 1 {name=l99 lab=fb}
 C {lab_pin.sym} 1420 800 0 1 {name=l100 lab=VSS}
 T {catch, holds fb at 0.3 V or above when clipped} 1490 790 0 0 0.2 0.2 {}
@@ -267,3 +267,23 @@ C {sg13g2_pr/cap_cpara.sym} 2100 1760 0 0 {name=Cw8 model=cparasitic C=20f spice
 C {lab_pin.sym} 2100 1730 0 1 {name=l155 lab=pcb}
 C {lab_pin.sym} 2100 1790 0 1 {name=l156 lab=VSS}
 T {estimated wire load, 20 fF} 2170 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=Mha l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 1 {name=l157 lab=fa}
+C {lab_pin.sym} 2780 0 0 0 {name=l158 lab=sleep}
+C {lab_pin.sym} 2820 30 0 1 {name=l159 lab=VSS}
+C {lab_pin.sym} 2820 0 0 1 {name=l160 lab=VDD}
+T {clamp, holds fa near 1.3 V so the tail stays near its gate level} 2890 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 160 0 0 {name=Mhb l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 130 0 1 {name=l161 lab=fb}
+C {lab_pin.sym} 2780 160 0 0 {name=l162 lab=sleep}
+C {lab_pin.sym} 2820 190 0 1 {name=l163 lab=VSS}
+C {lab_pin.sym} 2820 160 0 1 {name=l164 lab=VDD}
+T {clamp, holds fb near 1.3 V} 2890 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 320 0 0 {name=Rcd w=0.5e-6 l=200e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 290 0 1 {name=l165 lab=ncb}
+C {lab_pin.sym} 2800 350 0 1 {name=l166 lab=ncbg}
+T {100 kohm delays the NMOS cascodes at wake, so fa is not pulled down to a discharged x1} 2870 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 480 0 0 {name=Ccd model=cap_cmim w=57e-6 l=57e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 450 0 1 {name=l167 lab=ncbg}
+C {lab_pin.sym} 2800 510 0 1 {name=l168 lab=VSS}
+T {4.8 pF, 0.5 us delay} 2870 470 0 0 0.2 0.2 {}

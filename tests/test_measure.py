@@ -208,3 +208,77 @@ def test_garbled_params_fail(tmp_path):
 def test_cli_fails_without_data(tmp_path):
     assert measure.main(["measure.py", "thd", str(tmp_path)]) == 1
     assert measure.main(["measure.py", "nobench", str(tmp_path)]) == 1
+
+
+# input pair stress
+def stress_run(tmp_path, stop=1e-3, ready_by=0.5e-3, peak=None, short=False):
+    t = np.linspace(0, stop, 1001)
+    columns = {name: np.zeros_like(t) for name in ("inp", "inn", "fa", "fb", "tail", "out", "idd", "ready")}
+    columns["inp"][:] = columns["inn"][:] = 0.9
+    columns["fa"][:] = columns["fb"][:] = 0.5
+    columns["tail"][:] = 1.4
+    columns["ready"][:] = np.where(t >= 0.4e-3, 1.2, 0.0)
+    for name, when, level in peak or []:
+        columns[name][int(round(when / stop * 1000))] = level
+    rows = len(t) - 100 if short else len(t)
+    order = ("inp", "inn", "fa", "fb", "tail", "out", "idd", "ready")
+    write_table(tmp_path / "stress.txt", t[:rows], [columns[name][:rows] for name in order])
+    (tmp_path / "stress.params").write_text(f"state 1 tstop {stop:g} ready_by {ready_by:g} vdig 1.2\n")
+
+
+def stress_figures(tmp_path, capsys):
+    measure.stress(str(tmp_path))
+    return {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_stress_known_pair_voltage(tmp_path, capsys):
+    # fa falls to 0.25 V at 0.6 ms, so fa to tail is 1.15 V on device a
+    stress_run(tmp_path, peak=[("fa", 0.6e-3, 0.25)])
+    figures = stress_figures(tmp_path, capsys)
+    assert figures["lv_pair_v"] == pytest.approx(1.15)
+    assert figures["lv_pair_a_v"] == pytest.approx(1.15)
+    assert figures["lv_pair_b_v"] == pytest.approx(0.9)
+    assert figures["lv_pair_ms"] == pytest.approx(0.6)
+
+
+def test_stress_picks_worst_in_both_orders(tmp_path, capsys):
+    # the worst on device b, then on device a, and gate to drain against drain to tail
+    stress_run(tmp_path, peak=[("fa", 0.6e-3, 0.3), ("fb", 0.7e-3, 0.2)])
+    figures = stress_figures(tmp_path, capsys)
+    assert figures["lv_pair_v"] == pytest.approx(1.2)
+    assert figures["lv_pair_ms"] == pytest.approx(0.7)
+    stress_run(tmp_path, peak=[("fa", 0.6e-3, 0.2), ("fb", 0.7e-3, 0.3)])
+    figures = stress_figures(tmp_path, capsys)
+    assert figures["lv_pair_v"] == pytest.approx(1.2)
+    assert figures["lv_pair_ms"] == pytest.approx(0.6)
+    stress_run(tmp_path, peak=[("inn", 0.8e-3, -0.4), ("fb", 0.7e-3, 0.3)])
+    figures = stress_figures(tmp_path, capsys)
+    assert figures["lv_pair_b_v"] == pytest.approx(1.8)
+    assert figures["lv_pair_ms"] == pytest.approx(0.8)
+
+
+def test_stress_fails_on_missing_or_garbled_input(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.stress(str(tmp_path))
+    stress_run(tmp_path)
+    (tmp_path / "stress.params").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.stress(str(tmp_path))
+    stress_run(tmp_path)
+    (tmp_path / "stress.params").write_text("state 1 tstop\n")
+    with pytest.raises(measure.MeasureError):
+        measure.stress(str(tmp_path))
+    stress_run(tmp_path)
+    (tmp_path / "stress.txt").write_text("0 0.9 0 0.9\nnan\n")
+    with pytest.raises(measure.MeasureError):
+        measure.stress(str(tmp_path))
+    assert measure.main(["measure.py", "stress", str(tmp_path)]) == 1
+
+
+def test_stress_fails_on_a_short_run_or_no_wake(tmp_path):
+    stress_run(tmp_path, short=True)
+    with pytest.raises(measure.MeasureError):
+        measure.stress(str(tmp_path))
+    stress_run(tmp_path, ready_by=0.3e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.stress(str(tmp_path))
