@@ -113,24 +113,24 @@ C {lab_pin.sym} 680 480 0 0 {name=l62 lab=vcn}
 C {lab_pin.sym} 720 510 0 1 {name=l63 lab=sp}
 C {lab_pin.sym} 720 480 0 1 {name=l64 lab=VSS}
 T {gp leg NMOS cascode, lets gp fall to 0.3 V} 790 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 640 0 0 {name=Msp l=2u w=34.78u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 640 0 0 {name=Msp l=2u w=32u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 610 0 1 {name=l65 lab=sp}
 C {lab_pin.sym} 680 640 0 0 {name=l66 lab=m}
 C {lab_pin.sym} 720 670 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 720 640 0 1 {name=l68 lab=VSS}
-T {gp leg sink, 15 % below the leg source} 790 630 0 0 0.2 0.2 {}
+T {gp leg sink, 20 % below the leg source, so the skew stays well above the inactive pull-down} 790 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 800 0 0 {name=Mcn l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 770 0 1 {name=l69 lab=gn}
 C {lab_pin.sym} 680 800 0 0 {name=l70 lab=vcn}
 C {lab_pin.sym} 720 830 0 1 {name=l71 lab=sn}
 C {lab_pin.sym} 720 800 0 1 {name=l72 lab=VSS}
 T {gn leg NMOS cascode} 790 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 960 0 0 {name=Msn l=2u w=46u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 960 0 0 {name=Msn l=2u w=48u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 930 0 1 {name=l73 lab=sn}
 C {lab_pin.sym} 680 960 0 0 {name=l74 lab=m}
 C {lab_pin.sym} 720 990 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 720 960 0 1 {name=l76 lab=VSS}
-T {gn leg sink, 15 % above the leg source} 790 950 0 0 0.2 0.2 {}
+T {gn leg sink, 20 % above the leg source} 790 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 1120 0 0 {name=Mpb2 l=1.5u w=45u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1090 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 680 1120 0 0 {name=l78 lab=ibias}

@@ -58,3 +58,30 @@ During the 2 Vpp tone of the stress bench at ss, −20 °C, the folding node fa 
 
 ## Stress bench sensitive to element order at the slow corner
 Moving the bench common and reference sources ahead of the supplies in the stress deck, with no change to any element, made the slow run stop with 'timestep too small' at 8.06 ms (CI run of that commit). With the sources back after the supplies the run completes and reads 1.241 V. The stress, whole and pd decks keep that order, and the slow stress run stays fragile.
+
+## THD counted over ten harmonics
+thd_db summed harmonics 2 to 10 only, and read −78.0 dB at tt where the residual after the fundamental gives −69.6 dB. The floor amplifiers' slow recovery put its energy into high harmonics. The measurement now takes the whole residual over one coherent period on a grid as fine as the time step, and prints the 24 kHz figure beside it.
+
+## Floor amplifiers slewing after every zero crossing
+The floor amplifiers charged a 21 pF Miller capacitor at o from a 0.25 µA tail, so the idle-side device sat at zero current for about 50 µs after each crossing. The Miller capacitor now returns to the folded cascode's source (xb), o carries tens of femtofarads, and a replica clamp holds o just below its action level while the device carries the load. The thd bench reads a least idle-side current of 0.91 of the floor at tt.
+
+## Diode sense mirror under the sense cascode
+A diode-connected NMOS mirror for the MPS current needs about 0.8 V at ss and −20 °C, which leaves no room under a PMOS cascode that holds ps at the common. The sense current now meets a fixed 50 µA sink at a low-impedance fold node, and only the difference flows through the fold device into the compare resistor.
+
+## NMOS cascode on the NMOS sense drain
+An NMOS cascode with its gate at vcb plus a replica Vgs held ns at 0.68 V instead of 0.90 V at tt, because the cascode's body effect is absent in a replica whose source sits at vcb, and with a VSS body the gate would need 1.75 V. floor_n now folds at ns itself through a PMOS device in its own well, whose replica sits at vcb, so ns reads 0.93 V at tt.
+
+## Gates held through the hand-over
+With indirect compensation the active floor amplifier holds its gate hard up to megahertz frequencies, so at each crossing both gates were held and the main loop lost control for a few microseconds. THD read −65.4 dB at tt with x1 stepping by 50 mV, twice the leg skew over stage2's gm. A 50 kΩ source resistor on each pull device, a clamp nearer the action level and a stage2 with more transconductance brought it to −75 dB.
+
+## Clamp too near without degeneration
+Without the pull devices' source resistors, a clamp set for 1 µA let the inactive pull devices carry more than the skew of their legs, both gates were pulled and 110 mA flowed (thd bench, tt, trial netlist). The clamp is referenced to a replica that includes the 50 kΩ resistor, and it stays well under the skew.
+
+## Floor amplifier offset from its current sources
+With 0.5/1 µm top sources and a 1/4 µm bottom mirror, their current mismatch divided by the pair's 0.7 µS gave tens of millivolts of offset, and the standing current spread was 14 % sigma at slow (30 samples). The sources and mirrors are now long devices in strong inversion with 80 to 160 µm² each, the pair is 16/4 µm, the compare voltage is 0.6 V, and the spread fell to 8.5 % at slow and 7 % at fast.
+
+## Floor reference steering left on at the slow corner
+The floor reference's steering pair still passed 3.7 µA at ss, −20 °C with the ramp at its top, and the standing current read 0.48 mA. The reference diode of vrf is now 10/1 µm, so vrf sits 0.5 V below the ramp's top, and the degeneration is 4 kΩ. The standing current reads 0.57, 0.59 and 0.61 mA at slow, tt and fast (idle bench, nominal).
+
+## Device probes lost in the extraction
+Once the output stage was drawn, its extracted devices were renumbered and the idle, thd and whole benches failed on @n.xdut.xout.xmp probes. The analog core now supplies the output stage through VDDO and VSSO, which pocalm_core ties to VDD and VSS, and the benches meter those supplies and the sense drains.
