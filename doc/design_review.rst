@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and it was fixed for each finding. A second review of the plan added the cases S1 to S5. The table gives each failing case, its severity, the fix, and the bench or run that covers it. Benches marked CI run in ``signoff run signoff/pocalm.toml``; the others are make targets whose results are recorded in ``doc/runs.md``.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and it was fixed for each finding. A second review of the plan added the cases S1 to S5. The review of the first whole circuit added R12 to R25, and the review of the revised plan R26 to R29. The table gives each failing case, its severity, the fix, and the bench or run that covers it. Benches marked CI run in ``signoff run signoff/pocalm.toml``; the others are make targets whose results are recorded in ``doc/runs.md``.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,93 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - Each floor loop is measured at 2 mA and with the output held 2 mV from the common, and the lower margin is reported.
      - floor_loop bench (CI)
+   * - R12
+     - thd_db counted harmonics 2 to 10 only. The same waveforms counted in full gave −69.6, −70.2 and −69.4 dB at tt, slow and fast.
+     - fatal
+     - The figure is the residual after the fundamental over one coherent period, on a grid as fine as the time step, with the 24 kHz figure printed beside it.
+     - thd bench (CI), and the square-wave, clipped-sine and 25th-harmonic tests in ``make test``
+   * - R13
+     - The floor amplifiers slewed 0.25 µA into 21 pF, so the idle-side device sat at zero current for about 50 µs after each crossing.
+     - fatal
+     - The Miller capacitor returns to the folded cascode's source, and a replica clamp holds o just under its action level.
+     - thd bench (CI), which prints the least idle-side current as a share of its floor at 1 and 1.4 Vpp
+   * - R14
+     - At ff, 85 °C both floor amplifiers were railed off while their pull devices conducted, so the loops did not set the standing current.
+     - serious
+     - The inactive pull device is held at about 0.3 µA, under a quarter of the leg skew, by a clamp referred to a replica with the same source resistor.
+     - floor_loop bench (CI), which refuses a margin under 20 dB of loop gain and prints the gain at the idle point
+   * - R15
+     - The margin wrapped the phase, so a loop at −245° read +65°.
+     - serious
+     - The margin is 180° plus the phase unwrapped from its low-frequency value. A loop under 20 dB, or with positive feedback at low frequency, is refused.
+     - loop and floor_loop benches (CI), and the three-pole test in ``make test``
+   * - R16
+     - The gate parks release at floor_en while the soft clamp holds x1 away from ref2, and one gate falls in a microsecond.
+     - fatal
+     - Not fixed yet. The bounded holds and the hand-over step are not built, and the step reads 81 mV at tt on the new floor amplifiers.
+     - whole bench (CI, pop row), listed as pending
+   * - R17
+     - The pop figure compared samples 20 µs apart on a 1 µs grid.
+     - serious
+     - The figure is the largest max − min of OUT − HPCS over any 20 µs window on the simulator's own points.
+     - whole bench (CI), and the sub-microsecond pulse test in ``make test``
+   * - R18
+     - Stage1's sleep switches tie the tail and folding nodes to HPCS, which dips 8.9 mV at the bias release.
+     - serious
+     - Not fixed yet.
+     - listed as pending
+   * - R19
+     - The mute shunt ramps in gate voltage, READY rises before the fade ends and power-down lasts 1.45 ms.
+     - serious
+     - Not fixed yet.
+     - listed as pending
+   * - R20
+     - The catch devices carried 11 µA against an 80 µA need at ss, −20 °C, and the pair saw 1.24 V.
+     - serious
+     - Catch devices sized for the sink current, with a clamp on the folding nodes. The noise reads 5.92 µVrms at tt, 85 °C.
+     - stress bench (CI, lv_pair row) and noise bench (CI)
+   * - R21
+     - The floor reference's steering pair left 4.8 of 6 µA at the slow corner.
+     - serious
+     - The reference side of the steering pair carries the floor's soft start, which falls to exactly zero once the ramp is up, with vrf 0.5 V under the ramp's top at the slow corner.
+     - idle bench (CI, iq row at slow)
+   * - R22
+     - Mean − 3σ of the standing current was 0.36 mA at slow, with diode sense loads and a 1:100 MNS of one finger.
+     - serious
+     - See R28. The amplifiers' own offset was also cut by long-channel sources and mirrors.
+     - idle bench (CI), 30 samples at every corner
+   * - R23
+     - stage2 was a mirror-loaded pair, not a folded cascode.
+     - serious
+     - stage2 folds its pair into PMOS cascodes and drives two skewed legs with NMOS cascoded sinks.
+     - loop and thd benches (CI)
+   * - R24
+     - After a wake and sleep at slow, the supply current climbs to 2 µA within 4.4 ms. The pd bench starts only cold.
+     - serious
+     - Not fixed yet. The pd bench still starts cold.
+     - listed as pending
+   * - R25
+     - The 9.4 ms stress run took 20 CPU minutes a corner and timed out at slow.
+     - serious
+     - The stress bench is split by its state parameter into three short runs.
+     - stress bench (CI) at state 1, 2 and 3, and the CI time printed by .ci/run
+   * - R26
+     - A floor amplifier cannot recover fast from a small tail and keep its gm near 1 µS.
+     - fatal
+     - Indirect compensation: o carries only tens of femtofarads, and recovery comes from the clamp band, not from the tail.
+     - thd bench least idle-side current (CI), floor_loop margins (CI)
+   * - R27
+     - A bounded hold lets its gate go at a threshold.
+     - serious
+     - Not fixed yet, together with R16.
+     - listed as pending
+   * - R28
+     - Sense drains at the diode loads and MNS of one finger give about 7.5 % sigma of the floor.
+     - serious
+     - MNS is 1:25 in four 10 µm units, MPS 1:25 in twelve. Both sense drains are held at the buffered common, ps through a PMOS cascode and ns by the fold device, and the floor reference is scaled to 25 µA with a 1 µA pedestal.
+     - idle bench (CI), 30 samples at every corner
+   * - R29
+     - The stress bench cannot be cut below about 13 CPU minutes in one run.
+     - serious
+     - The lv_pair row runs the stress bench at state = 1, 2 and 3, each with at most one clocked wake.
+     - stress bench (CI)

@@ -4,16 +4,16 @@ RUNS_DIR := build/runs
 
 .PHONY: skew-run pop-mismatch
 
-# Shift stage2's leg sinks by 2 uA, about 6 sigma of a leg's mismatch, first
-# halving the skew to 5 % on both legs, then raising it to 25 %. Every case runs
+# Shift stage2's leg sinks by 1 uA, about 6 sigma of a leg's mismatch, first
+# halving the skew to 10 % on both legs, then raising it to 30 %. Every case runs
 # and is recorded; the target fails at the end if any run failed or missed a row.
 skew-run: netlists
 	@mkdir -p $(RUNS_DIR)
-	failed=0; for case in toward:19u:21u away:15u:25u; do \
+	failed=0; for case in toward:36u:44u away:28u:52u; do \
 	  name=$${case%%:*}; rest=$${case#*:}; gp=$${rest%%:*}; gn=$${rest#*:}; \
 	  rm -rf build/skew_$$name; cp -r build/schematic build/skew_$$name; \
-	  sed -i -e "s/^XMsp sp nb VSS VSS sg13_hv_nmos w=17u/XMsp sp nb VSS VSS sg13_hv_nmos w=$$gp/" \
-	         -e "s/^XMsn sn nb VSS VSS sg13_hv_nmos w=23u/XMsn sn nb VSS VSS sg13_hv_nmos w=$$gn/" build/skew_$$name/stage2.spice; \
+	  sed -i -e "s/^XMsp sp m VSS VSS sg13_hv_nmos w=32u/XMsp sp m VSS VSS sg13_hv_nmos w=$$gp/" \
+	         -e "s/^XMsn sn m VSS VSS sg13_hv_nmos w=48u/XMsn sn m VSS VSS sg13_hv_nmos w=$$gn/" build/skew_$$name/stage2.spice; \
 	  grep -q "^XMsp .* w=$$gp " build/skew_$$name/stage2.spice && grep -q "^XMsn .* w=$$gn " build/skew_$$name/stage2.spice \
 	    || { echo "skew edit of stage2 failed"; exit 1; }; \
 	  for corner in tt slow fast; do \

@@ -14,7 +14,6 @@ C {opin.sym} -400 -70 0 0 {name=p_x1 lab=x1}
 C {ipin.sym} -400 -50 0 0 {name=p_ibias lab=ibias}
 C {ipin.sym} -400 -30 0 0 {name=p_sleep lab=sleep}
 C {ipin.sym} -400 -10 0 0 {name=p_sleepb lab=sleepb}
-C {ipin.sym} -400 10 0 0 {name=p_HPCS lab=HPCS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Mbp l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
@@ -190,11 +189,11 @@ T {clamp, limits tail to gate to about 0.9 V} 1490 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1280 0 0 {name=Ms1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1250 0 1 {name=l109 lab=tail}
 C {lab_pin.sym} 1380 1280 0 0 {name=l110 lab=sleep}
-C {lab_pin.sym} 1420 1310 0 1 {name=l111 lab=HPCS}
+C {lab_pin.sym} 1420 1310 0 1 {name=l111 lab=inn}
 C {lab_pin.sym} 1420 1280 0 1 {name=l112 lab=VSS}
-T {sleep switch, ties tail to HPCS} 1490 1270 0 0 0.2 0.2 {}
+T {sleep switch, ties tail to inn, so the sense pin sees no kick at the bias release} 1490 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1440 0 0 {name=Ms2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 1410 0 1 {name=l113 lab=HPCS}
+C {lab_pin.sym} 1420 1410 0 1 {name=l113 lab=inn}
 C {lab_pin.sym} 1380 1440 0 0 {name=l114 lab=sleepb}
 C {lab_pin.sym} 1420 1470 0 1 {name=l115 lab=tail}
 C {lab_pin.sym} 1420 1440 0 1 {name=l116 lab=VDD}
@@ -202,11 +201,11 @@ T {PMOS half of the tail switch} 1490 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1600 0 0 {name=Ms3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1570 0 1 {name=l117 lab=fa}
 C {lab_pin.sym} 1380 1600 0 0 {name=l118 lab=sleep}
-C {lab_pin.sym} 1420 1630 0 1 {name=l119 lab=HPCS}
+C {lab_pin.sym} 1420 1630 0 1 {name=l119 lab=inn}
 C {lab_pin.sym} 1420 1600 0 1 {name=l120 lab=VSS}
-T {sleep switch, ties fa to HPCS} 1490 1590 0 0 0.2 0.2 {}
+T {sleep switch, ties fa to inn} 1490 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1760 0 0 {name=Ms4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 1730 0 1 {name=l121 lab=HPCS}
+C {lab_pin.sym} 1420 1730 0 1 {name=l121 lab=inn}
 C {lab_pin.sym} 1380 1760 0 0 {name=l122 lab=sleepb}
 C {lab_pin.sym} 1420 1790 0 1 {name=l123 lab=fa}
 C {lab_pin.sym} 1420 1760 0 1 {name=l124 lab=VDD}
@@ -214,11 +213,11 @@ T {PMOS half of the fa switch} 1490 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=Ms5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l125 lab=fb}
 C {lab_pin.sym} 2080 0 0 0 {name=l126 lab=sleep}
-C {lab_pin.sym} 2120 30 0 1 {name=l127 lab=HPCS}
+C {lab_pin.sym} 2120 30 0 1 {name=l127 lab=inn}
 C {lab_pin.sym} 2120 0 0 1 {name=l128 lab=VSS}
-T {sleep switch, ties fb to HPCS} 2190 -10 0 0 0.2 0.2 {}
+T {sleep switch, ties fb to inn} 2190 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 160 0 0 {name=Ms6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 130 0 1 {name=l129 lab=HPCS}
+C {lab_pin.sym} 2120 130 0 1 {name=l129 lab=inn}
 C {lab_pin.sym} 2080 160 0 0 {name=l130 lab=sleepb}
 C {lab_pin.sym} 2120 190 0 1 {name=l131 lab=fb}
 C {lab_pin.sym} 2120 160 0 1 {name=l132 lab=VDD}
@@ -226,11 +225,11 @@ T {PMOS half of the fb switch} 2190 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 320 0 0 {name=Ms7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 290 0 1 {name=l133 lab=inp}
 C {lab_pin.sym} 2080 320 0 0 {name=l134 lab=sleep}
-C {lab_pin.sym} 2120 350 0 1 {name=l135 lab=HPCS}
+C {lab_pin.sym} 2120 350 0 1 {name=l135 lab=inn}
 C {lab_pin.sym} 2120 320 0 1 {name=l136 lab=VSS}
-T {sleep switch, ties inp to HPCS} 2190 310 0 0 0.2 0.2 {}
+T {sleep switch, ties inp to inn} 2190 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 480 0 0 {name=Ms8 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 450 0 1 {name=l137 lab=HPCS}
+C {lab_pin.sym} 2120 450 0 1 {name=l137 lab=inn}
 C {lab_pin.sym} 2080 480 0 0 {name=l138 lab=sleepb}
 C {lab_pin.sym} 2120 510 0 1 {name=l139 lab=inp}
 C {lab_pin.sym} 2120 480 0 1 {name=l140 lab=VDD}

@@ -24,7 +24,7 @@ xcb VDD VSS HPCS vcb ib_cb sleepb cm_buffer
 
 * signal path
 xfb IN mid inn OUTF VSS feedback
-xs1 VDD VSS vcb inn x1 ib_s1 sleep sleepb HPCS stage1
+xs1 VDD VSS vcb inn x1 ib_s1 sleep sleepb stage1
 xs2 VDD VSS x1 ref2 gp gn ib_s2 sleep sleepb hold holdb stage2
 xout VDDO VSSO gp gn OUT PS NS output_stage
 xcomp x1 gp gn OUT VSS compensation

@@ -10,7 +10,7 @@ Pocalm is a 16 Ω headphone driver hard macro in IHP SG13G2 for the audio path o
       |          |                                     |
 IN --/\/\/--+--/\/\/--+--> stage1 --x1--> stage2 ==gp==> MP --+--> OUT -- 16R || 100p -- common
      10k    |   10k   |   (lv PMOS  |  ^  (two legs) ==gn==> MN --+                           |
-        mute shunt    |    pair)    |  soft clamp   ^  ^     MPS, MNS sense copies 1:100      |
+        mute shunt    |    pair)    |  soft clamp   ^  ^     MPS, MNS sense copies 1:25       |
          to vcb       |             |               |  +-- floor_p <- MPS current           |
 HPCS --> cm_buffer --vcb------------+               +----- floor_n <- MNS current           |
 IREF --> bias: mirrors, floor ramps, clamp and mute ramps, power-down order                 |
@@ -22,38 +22,41 @@ HPCS senses the common at the jack ---------------------------------------------
 
 ## Results
 
-Every figure below comes from the transistor-level schematics with estimated wire loads (no layout has been drawn yet), through `signoff sim signoff/pocalm.toml BENCH --corner CORNER`, on the commit that carries this table. Corners: tt is tt, 1.8 V, 27 °C; slow is ss, 1.7 V, −20 °C with passives at wcs; fast is ff, 1.9 V, 85 °C with passives at bcs. A figure marked open is listed in `signoff/pending` with its reason.
+The figures below come from `signoff run signoff/pocalm.toml` on the commit that carries this table (the same run that CI makes), on transistors. The output stage is drawn and simulated from its extraction (capacitance only). Every other cell is a schematic with estimated wire loads. Corners: tt is tt, 1.8 V, 27 °C; slow is ss, 1.7 V, −20 °C with passives at wcs; fast is ff, 1.9 V, 85 °C with passives at bcs. A figure marked open is listed in `signoff/pending` with its reason.
 
-| Row | Specification's limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| function_tt, gain error after wake (dB) | within ±0.1 at tt | −0.0002 | | | met |
-| function, gain error after wake (dB) | within ±0.1 | −0.0002 | −0.0002 | −0.0003 | met |
-| thd at 1 Vpp (dB) | at most −70 | −78.0 | −78.7 | −77.1 | met |
-| thd_stretch_typ (dB) | at most −80 at tt | −78.0 | | | stretch, missed |
-| thd_stretch_1v4 at 1.4 Vpp (dB) | at most −60 at tt | −80.9 | −31.5 | −79.7 | stretch, met (judged at tt) |
-| pm_load, 16 Ω ∥ 100 pF (°) | at least 55 | 71.4 | 75.7 | 90.6 | met |
-| pm_cap, 100 pF alone (°) | at least 55 | 103.4 | 105.3 | 99.2 | met |
-| pm_floor_p (°) | at least 45 | 88.5 | 89.0 | 87.7 | met |
-| pm_floor_n (°) | at least 45 | 87.4 | 87.8 | 87.3 | met |
-| pm_buffer (°) | at least 45 | 63.7 | 59.7 | 60.1 | met |
-| floor_p_start, floor_n_start | 1 | 1, 1 | 1, 1 | 1, 1 | met |
-| noise, 20 Hz to 24 kHz at 85 °C (µVrms) | at most 6 at tt | 5.91 | 6.16 | 5.70 | met (judged at tt) |
-| iq, standing current (mA) | 0.4 to 1.0 | 0.596 | 0.544 | 0.790 | met |
-| iq_mismatch, 30 samples (mA) | 0.4 to 1.0 | 0.512 to 0.738 | 0.420 to 0.685 | 0.696 to 0.933 | met |
-| power at 1.8 V (mW) | at most 4.5 at tt | 2.31 | | | met |
-| offset, 3σ of 30 samples (mV) | reported | 1.21 | | | stretch |
-| pd_current (µA) | at most 1 at fast | 0.030 | 0.007 | 0.041 | met (judged at fast) |
-| wake_settle (ms) | at most 1 | 0.64 | 0.82 | 0.60 | met |
-| pop, largest 20 µs step (mV) | at most 10 | 43.6 | 53.4 | 16.4 | open |
-| lv_pair (V) | at most 1.2 | 1.169 | 1.241 | 1.078 | open |
-| model_ugf (%) | at most 20 | | | | not built |
-| seq_bench, seq_reset, seq_route, seq_slack_slow, seq_slack_fast | 0 | | | | not built |
+| Row | Specification's limit | tt | slow | fast | View | Status |
+|---|---|---|---|---|---|---|
+| function_tt, function, gain error after wake (dB) | within ±0.1 | −0.00005 | see note | −0.0001 | extracted output stage | met at tt and fast |
+| thd at 1 Vpp, every resolved harmonic (dB) | at most −70 | −74.4 | −72.3 | −75.3 | extracted output stage | met |
+| thd to 24 kHz, printed beside it (dB) | reported | −82.1 | −80.7 | −82.2 | extracted output stage | printed |
+| least idle-side current, share of its floor | at least 0.5 (plan) | 0.92 | 0.87 | 0.94 | extracted output stage | met |
+| thd_stretch_typ (dB) | at most −80 at tt | −74.4 | | | extracted output stage | stretch, missed |
+| thd_stretch_1v4 at 1.4 Vpp (dB) | at most −60 at tt | −78.2 | | | extracted output stage | stretch, met |
+| pm_load, 16 Ω ∥ 100 pF (°) | at least 55 | 98.3 | 83.1 | 102.1 | extracted output stage | met |
+| pm_cap, 100 pF alone (°) | at least 55 | 93.9 | 98.2 | 89.0 | extracted output stage | met |
+| pm_floor_p (°) | at least 45 | 107.2 | 108.0 | 105.9 | extracted output stage | met |
+| pm_floor_n (°) | at least 45 | 103.0 | 100.0 | 102.3 | extracted output stage | met |
+| floor loop gain at the idle point, p and n (dB) | at least 40 (plan) | 48.9, 52.5 | 58.5, 55.0 | 35.1, 45.7 | extracted output stage | p missed at fast, open |
+| pm_buffer (°) | at least 45 | 63.7 | 59.7 | 60.1 | schematic | met |
+| floor_p_start, floor_n_start | 1 | 1, 1 | see note | 1, 1 | extracted output stage | met at tt and fast |
+| noise, 20 Hz to 24 kHz at 85 °C (µVrms) | at most 6 at tt | 5.92 | | | extracted output stage | met |
+| iq, standing current (mA) | 0.4 to 1.0 | 0.602 | 0.597 | 0.623 | extracted output stage | met |
+| iq_mismatch, 30 samples (mA) | 0.4 to 1.0 | 0.529 to 0.675 | 0.497 to 0.741 | 0.562 to 0.689 | extracted output stage | met |
+| iq mean ± 3σ over the 30 samples (mA) | inside 0.4 to 1.0 | 0.596 ± 0.113 | 0.593 ± 0.165 | 0.618 ± 0.101 | extracted output stage | met |
+| power at 1.8 V (mW) | at most 4.5 at tt | 2.61 | | | extracted output stage | met |
+| offset, 3σ of 30 samples (mV) | reported | 0.98 | | | extracted output stage | stretch |
+| pd_current (µA) | at most 1 at fast | | | 0.043 | extracted output stage | met |
+| wake_settle (ms) | at most 1 | 0.59 | see note | 0.67 | extracted output stage | met at tt and fast |
+| pop, largest 20 µs max − min (mV) | at most 10 | 40.4 | see note | 19.0 | extracted output stage | open |
+| lv_pair, worst of states 1, 2 and 3 (V) | at most 1.2 | 1.060 | 1.121 | see run | extracted output stage | met at tt and slow |
+| model_ugf (%) | at most 20 | | | | | not built |
+| seq_bench, seq_reset, seq_route, seq_slack_slow, seq_slack_fast | 0 | | | | | not built |
 
-The benches are whole (function rows, floor start, wake_settle, pop), thd, loop, floor_loop, buffer_loop, noise, idle (iq rows, power, offset), pd and stress (lv_pair). The noise figure splits into 18.1 µV² from the four resistors, 11.5 µV² from stage1 and 4.6 µV² from cm_buffer. The margins of the floor loops are the lower of the loop held 2 mV from the common and the loop carrying 2 mA. The recorded runs outside CI are in `doc/runs.md`, the design review's findings in `doc/design_review.rst`, and each design failure in `doc/failures.md`.
+The benches are whole (function rows, floor start, wake_settle, pop), thd, loop, floor_loop, buffer_loop, noise, idle (iq rows, power, offset), pd and stress (lv_pair, at state 1, 2 and 3). The noise figure splits into 18.1 µV² from the four resistors, 11.6 µV² from stage1 and 4.7 µV² from cm_buffer. The floor loops' margins are the lower of the loop at the idle point (2 mV from the common) and the loop carrying 2 mA. The pop steps come from the release of the gate parks at floor_en. The bounded holds and the hand-over step that the plan gives for it are not built yet. The recorded runs outside CI are in `doc/runs.md`, the design review's findings in `doc/design_review.rst`, and each design failure in `doc/failures.md`.
 
 ## Set-up and use
 
-The project needs these tools on the path, all present on the build machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Icarus Verilog with ngspice's `ivlng` bridge, Python 3 with NumPy, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails is on the pending list.
+The project needs these tools on the path, all present on the build machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic and KLayout, Icarus Verilog with ngspice's `ivlng` bridge, Python 3 with NumPy, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails is on the pending list.
 
 Run the whole driver at the typical corner, which wakes it with the sequencer, plays the 1 Vpp tone and puts it back to sleep, and prints its figures:
 
@@ -63,7 +66,7 @@ Run the tests (measurement scripts and the sequencer testbench):
 
     make test
 
-The full sign-off, as CI runs it, is `signoff run signoff/pocalm.toml`.
+The full sign-off, as CI runs it, is `signoff run` on each configuration in `signoff/`: `signoff/pocalm.toml` for the driver and `signoff/output_stage.toml` for the drawn output stage.
 
 ## Layout of the repository
 
@@ -74,8 +77,9 @@ The full sign-off, as CI runs it, is `signoff run signoff/pocalm.toml`.
 | `spice/pocalm_core.spice` | the macro with the ports below, the analog core and the sequencer |
 | `rtl/sequencer.sv` | the wake sequencer |
 | `benches/` | ngspice benches, the sequencer's d_cosim hook-up and the measurement script |
-| `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
-| `doc/` | design review, design failures and recorded runs |
+| `layout/` | Magic scripts of the drawn cells |
+| `signoff/` | the sign-off configurations, the locked limits copies and the pending list |
+| `doc/` | design review, design failures, recorded runs and layout pictures |
 | `tests/` | measurement tests, the sequencer testbench and the planted faults |
 
 ## Ports

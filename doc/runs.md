@@ -1,6 +1,6 @@
 # Recorded runs
 
-These runs are too long for CI or sit outside its corners. Each gives the make target that makes it and what it printed. All are on the schematics with estimated wire loads.
+These runs are too long for CI or sit outside its corners. Each gives the make target that makes it and what it printed. All are on the schematics with estimated wire loads. The leg skew and mismatch records below were made on the earlier circuit, with the mirror-loaded stage2 and the first floor amplifiers, and have not been rerun on the folded-cascode stage2 and the rebuilt floor amplifiers. `make skew-run` now shifts the new stage2's leg sinks (32 and 48 µm at a 20 % skew) to 10 % and 30 %.
 
 ## Level shifter crossings
 
