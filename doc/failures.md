@@ -85,3 +85,9 @@ The floor reference's steering pair still passed 3.7 µA at ss, −20 °C with t
 
 ## Device probes lost in the extraction
 Once the output stage was drawn, its extracted devices were renumbered and the idle, thd and whole benches failed on @n.xdut.xout.xmp probes. The analog core now supplies the output stage through VDDO and VSSO, which pocalm_core ties to VDD and VSS, and the benches meter those supplies and the sense drains.
+
+## Slow whole run stopped on a time step at HPCS
+With the rebuilt floor amplifiers and stage2, the whole bench at the slow corner stopped 1.6 ms into power-down with 'timestep too small' at node hpcs (signoff run, slow). Stage1's sleep switches tied its tail, both folding nodes and the non-inverting input to the sense pin, which sits behind the bench's 100 Ω jack resistance. They now tie those nodes to inn, which the resistors hold at the common, and the same run completes with a 3.0 mV power-down step (whole bench, slow).
+
+## Wake step at floor_en (open)
+The gate parks still release at floor_en while the soft clamp holds x1 away from ref2, so one gate falls within a microsecond and OUT steps by 40 mV at tt and 53 mV at slow (whole bench). The bounded gate holds and the proportional hand-over that the plan gives for this are not built yet.
