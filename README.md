@@ -22,11 +22,11 @@ HPCS senses the common at the jack ---------------------------------------------
 
 ## Results
 
-The figures below come from `signoff run signoff/pocalm.toml` on the commit that carries this table (the same run that CI makes), on transistors. The output stage is drawn and simulated from its extraction (capacitance only). Every other cell is a schematic with estimated wire loads. Corners: tt is tt, 1.8 V, 27 °C; slow is ss, 1.7 V, −20 °C with passives at wcs; fast is ff, 1.9 V, 85 °C with passives at bcs. A figure marked open is listed in `signoff/pending` with its reason.
+The figures below come from `signoff run signoff/pocalm.toml` and, for the whole bench at slow, `signoff sim signoff/pocalm.toml whole --corner slow`, both on the circuit of the commit that carries this table, on transistors. A clean-clone CI run of that circuit with a 20 minute bench limit timed out on the whole bench and stopped on a time step in the slow stress run at state 2. The limits are now doubled, and CI is expected to take about 50 minutes on 8 cores, against the 30 that the specification aims at. The output stage is drawn and simulated from its extraction (capacitance only). Every other cell is a schematic with estimated wire loads. Corners: tt is tt, 1.8 V, 27 °C; slow is ss, 1.7 V, −20 °C with passives at wcs; fast is ff, 1.9 V, 85 °C with passives at bcs. A figure marked open is listed in `signoff/pending` with its reason.
 
 | Row | Specification's limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
-| function_tt, function, gain error after wake (dB) | within ±0.1 | −0.00005 | see note | −0.0001 | extracted output stage | met at tt and fast |
+| function_tt, function, gain error after wake (dB) | within ±0.1 | −0.00005 | −0.00004 | −0.0001 | extracted output stage | met |
 | thd at 1 Vpp, every resolved harmonic (dB) | at most −70 | −74.4 | −72.3 | −75.3 | extracted output stage | met |
 | thd to 24 kHz, printed beside it (dB) | reported | −82.1 | −80.7 | −82.2 | extracted output stage | printed |
 | least idle-side current, share of its floor | at least 0.5 (plan) | 0.92 | 0.87 | 0.94 | extracted output stage | met |
@@ -38,7 +38,7 @@ The figures below come from `signoff run signoff/pocalm.toml` on the commit that
 | pm_floor_n (°) | at least 45 | 103.0 | 100.0 | 102.3 | extracted output stage | met |
 | floor loop gain at the idle point, p and n (dB) | at least 40 (plan) | 48.9, 52.5 | 58.5, 55.0 | 35.1, 45.7 | extracted output stage | p missed at fast, open |
 | pm_buffer (°) | at least 45 | 63.7 | 59.7 | 60.1 | schematic | met |
-| floor_p_start, floor_n_start | 1 | 1, 1 | see note | 1, 1 | extracted output stage | met at tt and fast |
+| floor_p_start, floor_n_start | 1 | 1, 1 | 1, 1 | 1, 1 | extracted output stage | met |
 | noise, 20 Hz to 24 kHz at 85 °C (µVrms) | at most 6 at tt | 5.92 | | | extracted output stage | met |
 | iq, standing current (mA) | 0.4 to 1.0 | 0.602 | 0.597 | 0.623 | extracted output stage | met |
 | iq_mismatch, 30 samples (mA) | 0.4 to 1.0 | 0.529 to 0.675 | 0.497 to 0.741 | 0.562 to 0.689 | extracted output stage | met |
@@ -46,9 +46,9 @@ The figures below come from `signoff run signoff/pocalm.toml` on the commit that
 | power at 1.8 V (mW) | at most 4.5 at tt | 2.61 | | | extracted output stage | met |
 | offset, 3σ of 30 samples (mV) | reported | 0.98 | | | extracted output stage | stretch |
 | pd_current (µA) | at most 1 at fast | | | 0.043 | extracted output stage | met |
-| wake_settle (ms) | at most 1 | 0.59 | see note | 0.67 | extracted output stage | met at tt and fast |
-| pop, largest 20 µs max − min (mV) | at most 10 | 40.4 | see note | 19.0 | extracted output stage | open |
-| lv_pair, worst of states 1, 2 and 3 (V) | at most 1.2 | 1.060 | 1.121 | see run | extracted output stage | met at tt and slow |
+| wake_settle (ms) | at most 1 | 0.59 | 0.52 | 0.67 | extracted output stage | met |
+| pop, largest 20 µs max − min (mV) | at most 10 | 40.4 | 52.6 | 19.0 | extracted output stage | open |
+| lv_pair, worst of states 1, 2 and 3 (V) | at most 1.2 | 1.060 | 1.121 (state 2 stops on a time step) | 0.877 | extracted output stage | open |
 | model_ugf (%) | at most 20 | | | | | not built |
 | seq_bench, seq_reset, seq_route, seq_slack_slow, seq_slack_fast | 0 | | | | | not built |
 
