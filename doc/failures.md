@@ -91,3 +91,6 @@ With the rebuilt floor amplifiers and stage2, the whole bench at the slow corner
 
 ## Wake step at floor_en (open)
 The gate parks still release at floor_en while the soft clamp holds x1 away from ref2, so one gate falls within a microsecond and OUT steps by 40 mV at tt and 53 mV at slow (whole bench). The bounded gate holds and the proportional hand-over that the plan gives for this are not built yet.
+
+## Whole bench past its time limit in CI
+In a clean-clone CI run, the whole bench had not finished after 20 minutes at any corner, because it ran beside every other bench on 8 cores and now simulates the extracted output stage. The configuration now doubles every time-out. The slow stress run at state 2 stopped on a time step at node hpcs in the same run, and that case is listed as open.
