@@ -177,12 +177,15 @@ def first_crossing(time, value, level, start=0.0, rising=True):
 
 
 def largest_pair_voltage(table, nodes):
-    """Largest absolute voltage between any two of the given node columns."""
-    worst = 0.0
+    """Largest absolute voltage between any two of the given node columns, and its time."""
+    worst, when = 0.0, float(table["time"][0])
     for i, a in enumerate(nodes):
         for b in nodes[i + 1:]:
-            worst = max(worst, float(np.max(np.abs(table[a] - table[b]))))
-    return worst
+            across = np.abs(table[a] - table[b])
+            k = int(np.argmax(across))
+            if across[k] > worst:
+                worst, when = float(across[k]), float(table["time"][k])
+    return worst, when
 
 
 def value_at(time, value, when):
@@ -367,13 +370,8 @@ def stress(folder):
         raise MeasureError(f"state {run['state']:g}: READY is low at {run['ready_by'] * 1e3:.4g} ms")
 
     # The bulk is tied to the tail, so gate, drain and tail pairs cover every terminal pair.
-    worst = {}
-    for device, gate, drain in (("a", "inp", "fa"), ("b", "inn", "fb")):
-        for first, second in ((gate, drain), (gate, "tail"), (drain, "tail")):
-            across = np.abs(table[first] - table[second])
-            k = int(np.argmax(across))
-            if device not in worst or across[k] > worst[device][0]:
-                worst[device] = (float(across[k]), float(t[k]))
+    worst = {device: largest_pair_voltage(table, nodes)
+             for device, nodes in (("a", ["inp", "fa", "tail"]), ("b", ["inn", "fb", "tail"]))}
     print(f"lv_pair_a_v = {worst['a'][0]:.6g}")
     print(f"lv_pair_b_v = {worst['b'][0]:.6g}")
     value, when = max(worst.values())

@@ -209,9 +209,12 @@ def test_crossover_refuses_positive_feedback():
 
 # worst pair
 def test_largest_pair_voltage_picks_worst_in_both_orders():
-    table = {"a": np.array([0.0, 1.0]), "b": np.array([0.5, 0.0]), "c": np.array([1.3, 0.2])}
-    assert measure.largest_pair_voltage(table, ["a", "b", "c"]) == pytest.approx(1.3)
-    assert measure.largest_pair_voltage(table, ["c", "b", "a"]) == pytest.approx(1.3)
+    table = {"time": np.array([0.0, 1e-3]), "a": np.array([0.0, 1.0]), "b": np.array([0.5, 0.0]),
+             "c": np.array([1.3, 0.2])}
+    assert measure.largest_pair_voltage(table, ["a", "b", "c"]) == (pytest.approx(1.3), 0.0)
+    assert measure.largest_pair_voltage(table, ["c", "b", "a"]) == (pytest.approx(1.3), 0.0)
+    table["c"] = np.array([0.2, 2.4])
+    assert measure.largest_pair_voltage(table, ["c", "a"]) == (pytest.approx(1.4), 1e-3)
 
 
 def test_floor_loop_picks_lower_margin(tmp_path):
