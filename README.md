@@ -22,7 +22,7 @@ HPCS senses the common at the jack ---------------------------------------------
 
 ## Results
 
-The figures below come from `signoff run signoff/pocalm.toml` and, for the whole bench at slow, `signoff sim signoff/pocalm.toml whole --corner slow`, both on the circuit of the commit that carries this table, on transistors. A clean-clone CI run of that circuit with a 20 minute bench limit timed out on the whole bench and stopped on a time step in the slow stress run at state 2. The limits are now doubled, and CI is expected to take about 50 minutes on 8 cores, against the 30 that the specification aims at. The output stage is drawn and simulated from its extraction (capacitance only). Every other cell is a schematic with estimated wire loads. Corners: tt is tt, 1.8 V, 27 °C; slow is ss, 1.7 V, −20 °C with passives at wcs; fast is ff, 1.9 V, 85 °C with passives at bcs. A figure marked open is listed in `signoff/pending` with its reason.
+The figures below come from `signoff run signoff/pocalm.toml` and, for the whole bench at slow, `signoff sim signoff/pocalm.toml whole --corner slow`, both on the circuit of the commit that carries this table, on transistors. A clean-clone CI run of that circuit with a 20 minute bench limit timed out on the whole bench and stopped on a time step in the slow stress run at state 2. The limits are now doubled. A clean-clone CI run then took 43 minutes on 8 cores (2578 s), against the 30 that the specification aims at, and ended in SIGNOFF OPEN with every miss on the pending list. The output stage is drawn and simulated from its extraction (capacitance only). Every other cell is a schematic with estimated wire loads. Corners: tt is tt, 1.8 V, 27 °C; slow is ss, 1.7 V, −20 °C with passives at wcs; fast is ff, 1.9 V, 85 °C with passives at bcs. A figure marked open is listed in `signoff/pending` with its reason.
 
 | Row | Specification's limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
