@@ -225,10 +225,13 @@ def whole(folder, vdig, floor_ma=0.6):
     out = table["out"] - table["hpcs"]
 
     # gain over the second period, which must come out inverted
-    gain, phase = tone_gain(t, table["in"], table["out"], freq, ttone + period, 1)
-    if abs(abs(phase) - 180.0) > 20.0:
-        raise MeasureError(f"output is not inverted (phase {phase:.1f} deg)")
-    report("gain_err_db", gain)
+    if tsleep < ttone + 2 * period:
+        print("EN falls inside the first two periods; gain_err_db is not reported", file=sys.stderr)
+    else:
+        gain, phase = tone_gain(t, table["in"], table["out"], freq, ttone + period, 1)
+        if abs(abs(phase) - 180.0) > 20.0:
+            raise MeasureError(f"output is not inverted (phase {phase:.1f} deg)")
+        report("gain_err_db", gain)
 
     # wake: settled only once the sequencer says unmute has finished
     t_ready = first_crossing(t, table["ready"], vdig / 2, ten)

@@ -13,6 +13,7 @@ vasleep asleep 0 0
 ren asleep EN 1k
 rbias asleep bias_en_d 1k
 rfloor asleep floor_en_d 1k
+rhandover asleep handover_d 1k
 runclamp asleep unclamp_d 1k
 runmute asleep unmute_d 1k
 xcrp ready_p_d 0 cparasitic C=5f
@@ -23,7 +24,7 @@ rin in1 IN 10
 rload OUT cm 16
 cload OUT cm 100p
 
-xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d unclamp_d unmute_d ready_p_d ready_n_d OUT ps ps ns ns VDD 0 pocalm_analog
+xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d handover_d unclamp_d unmute_d ready_p_d ready_n_d OUT ps ps ns ns VDD 0 pocalm_analog
 
 .control
 save i(vdd) i(vddd)

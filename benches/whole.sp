@@ -4,7 +4,8 @@
 .include $ROOT/benches/lib/sequencer_cosim.spice
 
 .param freq=1093.75 period={1/freq} vrest=0.02 vtone=0.5
-.param ten=30u tclk=1m ttone=1m tsleep={ttone + 2*period + 50u} tstop={tsleep + 4.4m}
+* EN falls sleep_delay after the tone starts, two periods and 50 us by default
+.param ten=30u tclk=1.1m ttone=1.1m sleep_delay=1.87857m tsleep={ttone + sleep_delay} tstop={tsleep + 2m}
 .csparam ten={ten}
 .csparam ttone={ttone}
 .csparam tsleep={tsleep}
@@ -39,8 +40,8 @@ rload OUT cm 16
 cload OUT cm 100p
 
 * the core wired as pocalm_core wires it, with its output stage metered
-xanalog VDD 0 VDDD IN OUT HPCS IREF EN bias_en floor_en unclamp unmute ready_p ready_n OUT ps psf ns nsf VDDO VSSO pocalm_analog
-xseq VDDD 0 CLK RST_N EN ready_p ready_n bias_en floor_en unclamp unmute READY seq_cosim
+xanalog VDD 0 VDDD IN OUT HPCS IREF EN bias_en floor_en handover unclamp unmute ready_p ready_n OUT ps psf ns nsf VDDO VSSO pocalm_analog
+xseq VDDD 0 CLK RST_N EN ready_p ready_n bias_en floor_en handover unclamp unmute READY seq_cosim
 
 .control
 save v(OUT) v(IN) v(HPCS) v(EN) v(READY) v(unclamp) v(ready_p) v(ready_n) i(vdd) i(vmp) i(vmn) i(vps) i(vns)

@@ -10,6 +10,7 @@ module sequencer (
     input  logic ready_n,
     output logic bias_en,
     output logic floor_en,
+    output logic handover,
     output logic unclamp,
     output logic unmute,
     output logic ready
@@ -18,8 +19,9 @@ module sequencer (
   // Wake timing in 1 us clocks
   localparam int unsigned FLOOR_DELAY    = 20;
   localparam int unsigned READY_FILTER   = 16;
+  localparam int unsigned HANDOVER_TIME  = 160;
   localparam int unsigned CLAMP_RELEASE  = 50;
-  localparam int unsigned FADE           = 150;
+  localparam int unsigned FADE           = 400;
   localparam int unsigned READY_TIMEOUT  = 2000;
   localparam int unsigned COUNT_WIDTH    = $clog2(READY_TIMEOUT);
   localparam int unsigned FILTER_WIDTH   = $clog2(READY_FILTER);
@@ -28,6 +30,7 @@ module sequencer (
     OFF,
     BIAS,
     FLOOR,
+    HANDOVER,
     UNCLAMP,
     UNMUTE,
     AWAKE,
@@ -83,6 +86,7 @@ module sequencer (
       ready_count <= '0;
       bias_en     <= 1'b0;
       floor_en    <= 1'b0;
+      handover    <= 1'b0;
       unclamp     <= 1'b0;
       unmute      <= 1'b0;
       ready       <= 1'b0;
@@ -111,11 +115,20 @@ module sequencer (
         FLOOR: begin
           ready_count <= loops_ready ? ready_count + 1'b1 : '0;
           if (loops_ready && ready_count == FILTER_WIDTH'(READY_FILTER - 1)) begin
+            handover <= 1'b1;
+            count    <= '0;
+            state    <= HANDOVER;
+          end else if (count == COUNT_WIDTH'(READY_TIMEOUT - 1)) begin
+            state <= TIMEOUT;
+          end
+        end
+
+        // The gate holds fade in the analog core while the clamp is at low gain.
+        HANDOVER: begin
+          if (count == COUNT_WIDTH'(HANDOVER_TIME - 1)) begin
             unclamp <= 1'b1;
             count   <= '0;
             state   <= UNCLAMP;
-          end else if (count == COUNT_WIDTH'(READY_TIMEOUT - 1)) begin
-            state <= TIMEOUT;
           end
         end
 
@@ -135,9 +148,6 @@ module sequencer (
         end
 
         AWAKE, TIMEOUT: count <= '0;
-
-        // Recover from unused codes
-        default: state <= OFF;
       endcase
     end
   end

@@ -17,6 +17,8 @@ C {ipin.sym} -400 -10 0 0 {name=p_sleep lab=sleep}
 C {ipin.sym} -400 10 0 0 {name=p_sleepb lab=sleepb}
 C {ipin.sym} -400 30 0 0 {name=p_hold lab=hold}
 C {ipin.sym} -400 50 0 0 {name=p_holdb lab=holdb}
+C {ipin.sym} -400 70 0 0 {name=p_hp lab=hp}
+C {ipin.sym} -400 90 0 0 {name=p_hn lab=hn}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Mbp l=1.5u w=45u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
@@ -249,3 +251,16 @@ C {sg13g2_pr/cap_cpara.sym} 2100 960 0 0 {name=Cw10 model=cparasitic C=10f spice
 C {lab_pin.sym} 2100 930 0 1 {name=l145 lab=sn}
 C {lab_pin.sym} 2100 990 0 1 {name=l146 lab=VSS}
 T {estimated wire load, 10 fF} 2170 950 0 0 0.2 0.2 {}
+T {Bounded gate holds} 1400 1540 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1600 0 0 {name=Mhp l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1570 0 1 {name=l147 lab=VDD}
+C {lab_pin.sym} 1380 1600 0 0 {name=l148 lab=hp}
+C {lab_pin.sym} 1420 1630 0 1 {name=l149 lab=gp}
+C {lab_pin.sym} 1420 1600 0 1 {name=l150 lab=VDD}
+T {bounded hold of gp, fades with hp} 1490 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1760 0 0 {name=Mhn l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1730 0 1 {name=l151 lab=gn}
+C {lab_pin.sym} 1380 1760 0 0 {name=l152 lab=hn}
+C {lab_pin.sym} 1420 1790 0 1 {name=l153 lab=VSS}
+C {lab_pin.sym} 1420 1760 0 1 {name=l154 lab=VSS}
+T {bounded hold of gn, fades with hn} 1490 1750 0 0 0.2 0.2 {}

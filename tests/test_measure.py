@@ -323,6 +323,62 @@ def test_thd_bench_fails_without_currents(tmp_path):
     assert measure.main(["measure.py", "thd", str(tmp_path)]) == 1
 
 
+# whole bench
+def write_whole_bench(folder, wake_pop, sleep_pop, sleep_periods=2.0):
+    ten, ttone = 30e-6, 1.1e-3
+    period = 1 / FREQ
+    tsleep = ttone + sleep_periods * period + 50e-6
+    t = np.arange(0, tsleep + 1e-3, 0.5e-6)
+    tone_on = (t >= ttone) & (t < min(ttone + 2 * period, tsleep))
+    vin = 0.92 + np.where(tone_on, 0.5 * np.sin(2 * math.pi * FREQ * (t - ttone)), 0.0)
+    out = 0.88 - np.where(tone_on, 0.5 * np.sin(2 * math.pi * FREQ * (t - ttone)), 0.0)
+    out = out + np.where((t > 0.5e-3) & (t < tsleep), wake_pop, 0.0) + np.where(t > tsleep + 0.3e-3, sleep_pop, 0.0)
+    hpcs = np.full_like(t, 0.9)
+    en = np.where((t > ten) & (t < tsleep), 1.2, 0.0)
+    ready = np.where((t > 0.9e-3) & (t < tsleep), 1.2, 0.0)
+    unclamp = np.where((t > 0.6e-3) & (t < tsleep), 1.2, 0.0)
+    flags = np.where((t > 0.3e-3) & (t < tsleep), 1.2, 0.0)
+    idd = np.full_like(t, -1.4e-3)
+    imp = np.where(t > 0.2e-3, 0.6e-3, 0.0)
+    imn = np.where(t > 0.2e-3, 0.58e-3, 0.0)
+    write_table(folder / "whole.txt", t, [out, vin, hpcs, en, ready, unclamp, flags, flags, idd, imp, imn])
+    (folder / "whole.params").write_text(f"ten {ten:g} ttone {ttone:g} tsleep {tsleep:g} freq {FREQ}\n")
+
+
+def whole_figures(folder, capsys):
+    measure.whole(str(folder), 1.2)
+    return {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+@pytest.mark.parametrize("wake_pop, sleep_pop", [(6e-3, 3e-3), (3e-3, 6e-3)])
+def test_whole_bench_known_figures(tmp_path, capsys, wake_pop, sleep_pop):
+    write_whole_bench(tmp_path, wake_pop, sleep_pop)
+    figures = whole_figures(tmp_path, capsys)
+    assert figures["gain_err_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["step_mv"] == pytest.approx(6.0, abs=0.01)
+    assert figures["step_wake_mv"] == pytest.approx(wake_pop * 1e3, abs=0.01)
+    assert figures["step_sleep_mv"] == pytest.approx(sleep_pop * 1e3, abs=0.01)
+    assert figures["settle_ms"] == pytest.approx(0.87, abs=0.002)
+    assert figures["floor_p_ma"] == pytest.approx(0.6)
+    assert figures["floor_n_start"] == 1
+
+
+def test_whole_bench_early_sleep_skips_gain(tmp_path, capsys):
+    write_whole_bench(tmp_path, 2e-3, 1e-3, sleep_periods=0.25)
+    figures = whole_figures(tmp_path, capsys)
+    assert "gain_err_db" not in figures
+    assert figures["step_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_whole_bench_fails_without_data(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.whole(str(tmp_path), 1.2)
+    write_whole_bench(tmp_path, 2e-3, 1e-3)
+    (tmp_path / "whole.params").write_text("ten 3e-05 ttone\n")
+    with pytest.raises(measure.MeasureError):
+        measure.whole(str(tmp_path), 1.2)
+
+
 # input pair stress
 def stress_run(tmp_path, stop=1e-3, ready_by=0.5e-3, peak=None, short=False):
     t = np.linspace(0, stop, 1001)

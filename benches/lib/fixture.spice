@@ -9,6 +9,7 @@ vawake awake 0 {vdig}
 ren awake EN 1k
 rbias awake bias_en_d 1k
 rfloor awake floor_en_d 1k
+rhandover awake handover_d 1k
 runclamp awake unclamp_d 1k
 runmute awake unmute_d 1k
 
@@ -20,5 +21,6 @@ xcrn ready_n_d 0 cparasitic C=5f
 * 1 Gohm shunt on every node, which draws at most 1.9 nA from each node.
 .option rshunt=1e9
 .nodeset v(xdut.xlu_en.q)={vdd} v(xdut.xlu_en.qbar)=0 v(xdut.xlu_bias.q)={vdd} v(xdut.xlu_bias.qbar)=0
-+ v(xdut.xlu_floor.q)={vdd} v(xdut.xlu_floor.qbar)=0 v(xdut.xlu_unclamp.q)={vdd} v(xdut.xlu_unclamp.qbar)=0
++ v(xdut.xlu_floor.q)={vdd} v(xdut.xlu_floor.qbar)=0 v(xdut.xlu_handover.q)={vdd} v(xdut.xlu_handover.qbar)=0
++ v(xdut.xlu_unclamp.q)={vdd} v(xdut.xlu_unclamp.qbar)=0
 + v(xdut.xlu_unmute.q)={vdd} v(xdut.xlu_unmute.qbar)=0
