@@ -30,3 +30,78 @@ pop-mismatch: all
 	@mkdir -p $(RUNS_DIR)
 	signoff sim signoff/pocalm.toml whole --corner tt --samples 5 --out $(RUNS_DIR)/pop_mismatch > $(RUNS_DIR)/pop_mismatch.txt 2>&1; \
 	  status=$$?; cat $(RUNS_DIR)/pop_mismatch.txt; exit $$status
+
+# Crossings of every block's shortest bench
+CROSSING_BENCHES := loop floor_loop buffer_loop idle
+CROSSING_LOGS := $(CROSSING_BENCHES:%=$(CROSSING_DIR)/%.txt) $(CROSSINGS:%=$(CROSSING_DIR)/shifters_%.status)
+comma := ,
+
+# figures that every case must print
+crossing_figures_loop := ugf_load_mhz pm_load_deg ugf_cap_mhz pm_cap_deg
+crossing_figures_floor_loop := pm_p_deg pm_n_deg gain_p_idle_db gain_n_idle_db
+crossing_figures_buffer_loop := pm_deg ugf_hz offset_mv
+crossing_figures_idle := iq_ma i_mp_ma i_mn_ma power_mw offset_mv
+crossing_figures_shifters := up_flip down_flip up_absent
+
+.PHONY: crossings
+.NOTPARALLEL: crossings
+
+# Give the crossings to signoff as corners of a configuration of their own, kept in
+# the build folder because CI runs every configuration under signoff/.
+$(CROSSING_DIR)/crossings.toml: mk/bench_corners.mk
+	@mkdir -p $(@D)
+	@{ echo 'include = "signoff/pocalm.toml"'; $(foreach case,$(CROSSINGS),$(call case_corner,$(case));) } > $@
+
+# Run one bench at every crossing, two simulations at once. A failed run is written
+# into the log, so that the other benches still run.
+$(CROSSING_BENCHES:%=$(CROSSING_DIR)/%.txt): $(CROSSING_DIR)/%.txt: benches/%.sp $(CROSSING_DIR)/crossings.toml \
+  $(NETLISTS) build/layout/output_stage.gds signoff/pocalm.toml benches/measure.py $(wildcard spice/*.spice benches/lib/*.spice)
+	@echo "$*: running at $(CROSSINGS)"
+	@signoff sim $(CROSSING_DIR)/crossings.toml $* --corner $(subst $() ,$(comma),$(CROSSINGS)) --samples 0 -j 2 \
+	  --out $(CROSSING_DIR)/$* > $@ 2>&1 || echo "signoff sim exited with status $$?" >> $@
+
+# Run one shifter case and record its exit status. Make runs a recursive make even
+# under -n, so the status is written only in a real run.
+$(CROSSING_DIR)/shifters_%.status: benches/shifters.sp build/schematic/level_up.spice build/schematic/level_down.spice
+	@$(MAKE) --no-print-directory $(CROSSING_DIR)/shifters_$*.log; \
+	  $(if $(findstring n,$(firstword -$(MAKEFLAGS))),true,echo $$? > $@)
+
+# check one bench's runs, print its figures and rows, and set failed on any fault
+define crossing_check
+echo "== $(1)"; \
+grep -E '^$(1) |exited with status' $(CROSSING_DIR)/$(1).txt; \
+! grep -q 'exited with status' $(CROSSING_DIR)/$(1).txt || failed=1; \
+for case in $(CROSSINGS); do \
+  run=$(CROSSING_DIR)/$(1)/spec/$(1)/$$case; \
+  for figure in $(crossing_figures_$(1)); do \
+    cat $$run/run.log $$run/post.log 2>/dev/null | grep -q "^$$figure = " \
+      || { echo "$(1): $$figure missing at $$case"; failed=1; }; \
+  done; \
+done; \
+grep -q '^row ' $(CROSSING_DIR)/$(1).txt || { echo "$(1): no row was judged"; failed=1; }; \
+grep '^row ' $(CROSSING_DIR)/$(1).txt; \
+! grep '^row ' $(CROSSING_DIR)/$(1).txt | grep -qv ', met ' || failed=1;
+endef
+
+# Print every figure of every crossing, and fail at the end if any run failed or
+# missed a row. The floor loops' idle gain is a design target and is only marked.
+crossings: all $(CROSSING_LOGS)
+	@failed=0; \
+	echo "== shifters"; \
+	for case in $(CROSSINGS); do \
+	  log=$(CROSSING_DIR)/shifters_$$case.log; \
+	  printf '%-13s ' $$case; grep -sE '^[a-z0-9_]+ = ' $$log | tr '\n' ' '; echo; \
+	  [ "$$(cat $(CROSSING_DIR)/shifters_$$case.status)" = 0 ] || { echo "shifters: ngspice failed at $$case"; failed=1; }; \
+	  for figure in $(crossing_figures_shifters); do \
+	    grep -qsE "^$$figure = 1$$" $$log || { echo "shifters: $$figure is not 1 at $$case"; failed=1; }; \
+	  done; \
+	done; \
+	$(foreach bench,$(CROSSING_BENCHES),$(call crossing_check,$(bench))) \
+	echo "== floor loop gain at the idle point against the 40 dB design target"; \
+	for case in $(CROSSINGS); do \
+	  printf '%-13s ' $$case; \
+	  grep -shE '^gain_[pn]_idle_db = ' $(CROSSING_DIR)/floor_loop/spec/floor_loop/$$case/post.log \
+	    | awk '{ printf "%s = %s%s  ", $$1, $$3, ($$3 < 40 ? " (under target)" : "") }'; echo; \
+	done; \
+	[ $$failed -eq 0 ] || echo "crossings: a run failed or missed a row"; \
+	exit $$failed
