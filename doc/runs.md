@@ -1,10 +1,10 @@
 # Recorded runs
 
-These runs are too long for CI or sit outside its corners. Each gives the make target that makes it and what it printed. All are on the schematics with estimated wire loads. The leg skew and mismatch records below were made on the earlier circuit, with the mirror-loaded stage2 and the first floor amplifiers, and have not been rerun on the folded-cascode stage2 and the rebuilt floor amplifiers. `make skew-run` now shifts the new stage2's leg sinks (32 and 48 µm at a 20 % skew) to 10 % and 30 %.
+These runs are too long for CI or sit outside its corners. Each gives the make target that makes it and what it printed. All are on the schematics with estimated wire loads, except the crossings, which take the output stage from its extraction as CI does. The leg skew and mismatch records below were made on the earlier circuit, with the mirror-loaded stage2 and the first floor amplifiers, and have not been rerun on the folded-cascode stage2 and the rebuilt floor amplifiers. `make skew-run` now shifts the new stage2's leg sinks (32 and 48 µm at a 20 % skew) to 10 % and 30 %.
 
 ## Level shifter crossings
 
-`make shifter-crossings` runs `benches/shifters.sp` on both shifters at the three corners and at the two crossings that the supply ranges allow. Delays run from the input's 50 % point to the output's 50 % point with 20 ns input edges. A flip figure of 1 means that the output switched both ways, and `up_absent` of 1 means that level_up's output stayed low while VDDD was absent.
+`make shifter-crossings` runs `benches/shifters.sp` on both shifters at the three corners and at the crossings of the next section. The table below was made when it covered the two supply crossings alone, and the crossings section holds all six. Delays run from the input's 50 % point to the output's 50 % point with 20 ns input edges. A flip figure of 1 means that the output switched both ways, and `up_absent` of 1 means that level_up's output stayed low while VDDD was absent.
 
 | Case | Process, temperature, VDD, VDDD | up rise / fall (ns) | down rise / fall (ns) | up_flip | down_flip | up_absent |
 |---|---|---|---|---|---|---|
@@ -15,6 +15,69 @@ These runs are too long for CI or sit outside its corners. Each gives the make t
 | hot crossing | ff, 85 °C, 1.7 V, 1.32 V | 1.9 / 8.2 | 1.9 / 2.4 | 1 | 1 | 1 |
 
 At the cold crossing the input NMOS of level_up carries 58 µA against 5.96 µA for the latch PMOS and the pull-up together, a margin of 9.8.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once at the six crossings that the specification's ranges allow. The crossings are written as corners of a configuration of their own, `build/crossings/crossings.toml`, which includes `signoff/pocalm.toml`, so that the loop, floor_loop, buffer_loop and idle benches run through `signoff sim` on the same netlists as in CI: the output stage from its extraction, every other cell as a schematic with estimated wire loads. The shifters bench is not a signoff bench, so it runs in ngspice with the same case header as `make shifter-crossings`. The idle bench runs once on the nominal circuit, without mismatch. Every log is kept under `build/crossings/`. The target prints every figure and fails at the end if a run fails, a figure is missing, a shifter does not flip or signoff reports a missed row. It marks a floor loop gain under the 40 dB design target but does not fail on it.
+
+| Case | Transistors | Temperature | VDD | VDDD | Passives (rppd, cap_cmim) |
+|---|---|---|---|---|---|
+| ss_cold_high | ss | −20 °C | 1.9 V | 1.08 V | wcs |
+| ff_hot_low | ff | 85 °C | 1.7 V | 1.32 V | bcs |
+| ss_hot | ss | 85 °C | 1.7 V | 1.08 V | wcs |
+| ff_cold | ff | −20 °C | 1.9 V | 1.32 V | bcs |
+| tt_wcs | tt | 27 °C | 1.8 V | 1.2 V | wcs |
+| tt_bcs | tt | 27 °C | 1.8 V | 1.2 V | bcs |
+
+The record below was made on the circuits of commit 25fd38f with the target of commit ce29a04, which changes only the make files. Every run completed, every row was met and the target exited 0. One design target was missed, the PMOS floor loop's idle gain at ff_hot_low, and it is listed in `signoff/pending`.
+
+The main loop must keep 55° with 16 Ω ∥ 100 pF (pm_load) and with 100 pF alone (pm_cap), and the buffer 45°.
+
+| Case | pm_load (°) | ugf_load (MHz) | pm_cap (°) | ugf_cap (MHz) | pm_buffer (°) | buffer ugf (MHz) |
+|---|---|---|---|---|---|---|
+| ss_cold_high | 95.8 | 0.495 | 98.5 | 1.65 | 59.8 | 5.64 |
+| ff_hot_low | 99.2 | 0.286 | 88.9 | 1.16 | 59.9 | 3.24 |
+| ss_hot | 94.7 | 0.373 | 96.9 | 1.20 | 65.0 | 3.30 |
+| ff_cold | 81.2 | 0.604 | 90.1 | 1.54 | 62.0 | 5.47 |
+| tt_wcs | 104.0 | 0.334 | 98.2 | 1.39 | 63.0 | 4.56 |
+| tt_bcs | 91.8 | 0.417 | 89.3 | 1.35 | 62.4 | 4.09 |
+
+With 100 pF alone the loop crosses over above the plan's 1.2 MHz at four crossings, and its margin stays at 88.9° or more.
+
+Each floor loop must keep 45°, taken as the lower of the loop at the idle point and the loop carrying 2 mA. The idle gain is the loop gain at the idle point, against the 40 dB design target.
+
+| Case | pm_floor_p (°) | pm_floor_n (°) | idle gain p (dB) | idle gain n (dB) |
+|---|---|---|---|---|
+| ss_cold_high | 107.6 | 103.5 | 58.4 | 55.4 |
+| ff_hot_low | 106.2 | 102.3 | **36.4, under the target** | 47.4 |
+| ss_hot | 110.3 | 101.8 | 43.9 | 50.5 |
+| ff_cold | 104.7 | 101.6 | 46.8 | 54.9 |
+| tt_wcs | 108.4 | 103.4 | 53.1 | 53.0 |
+| tt_bcs | 105.7 | 102.4 | 43.5 | 51.8 |
+
+The PMOS loop's idle gain follows the passives as well as the transistors. With typical transistors it reads 53.1 dB at wcs, 48.9 dB at the typical corner and 43.5 dB at bcs, and it is lowest with fast, hot transistors (35.1 dB at the fast corner). The same loop carrying 2 mA keeps 72.7 dB at ff_hot_low, so the shortfall comes from the idle operating point and not from the amplifier's own gain.
+
+The standing current iq must stay between 0.4 and 1.0 mA. Signoff judged the power row at every crossing, although the specification names 1.8 V, 27 °C and typical transistors, which only tt_wcs and tt_bcs share.
+
+| Case | iq (mA) | I(MP) (mA) | I(MN) (mA) | power (mW) | offset (mV) |
+|---|---|---|---|---|---|
+| ss_cold_high | 0.591 | 0.617 | 0.591 | 2.72 | 0.38 |
+| ff_hot_low | 0.611 | 0.627 | 0.611 | 2.50 | 0.22 |
+| ss_hot | 0.620 | 0.640 | 0.620 | 2.48 | 0.29 |
+| ff_cold | 0.612 | 0.639 | 0.612 | 2.83 | 0.39 |
+| tt_wcs | 0.602 | 0.621 | 0.602 | 2.61 | 0.27 |
+| tt_bcs | 0.602 | 0.619 | 0.602 | 2.61 | 0.24 |
+
+Both shifters flipped both ways at every crossing, and level_up's output stayed low while VDDD was absent.
+
+| Case | up rise / fall (ns) | down rise / fall (ns) | up_flip | down_flip | up_absent |
+|---|---|---|---|---|---|
+| ss_cold_high | 7.6 / 14.0 | 3.2 / 2.7 | 1 | 1 | 1 |
+| ff_hot_low | 1.9 / 8.2 | 1.9 / 2.4 | 1 | 1 | 1 |
+| ss_hot | 7.1 / 15.4 | 4.0 / 3.1 | 1 | 1 | 1 |
+| ff_cold | 2.3 / 6.9 | 1.1 / 2.3 | 1 | 1 | 1 |
+| tt_wcs | 4.6 / 10.8 | 2.4 / 2.6 | 1 | 1 | 1 |
+| tt_bcs | 4.5 / 10.3 | 2.2 / 2.5 | 1 | 1 | 1 |
 
 ## Leg skew shifted by 6σ
 
