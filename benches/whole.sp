@@ -5,7 +5,7 @@
 
 .param freq=1093.75 period={1/freq} vrest=0.02 vtone=0.5
 * EN falls sleep_delay after the tone starts, two periods and 50 us by default
-.param ten=30u tclk=1.1m ttone=1.1m sleep_delay=1.87857m tsleep={ttone + sleep_delay} tstop={tsleep + 2m}
+.param ten=30u tclk=1.1m ttone=1.1m sleep_delay=1.87857m tsleep={ttone + sleep_delay} tstop={tsleep + 1.5m}
 .csparam ten={ten}
 .csparam ttone={ttone}
 .csparam tsleep={tsleep}

@@ -115,8 +115,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R16
      - The gate parks release at floor_en while the soft clamp holds x1 away from ref2, and one gate falls in a microsecond.
      - fatal
-     - Not fixed yet. The bounded holds and the hand-over step are not built, and the step reads 81 mV at tt on the new floor amplifiers.
-     - whole bench (CI, pop row), listed as pending
+     - The parks release at floor_en onto bounded holds of about 6.5 µA a gate, a mirror of a current that fades as the hold ramp rises. The floor amplifiers override the holds during the floor ramp, and the holds fade in the sequencer's hand-over step (160 clocks) while a 6 kΩ branch beside the 90 kΩ clamp keeps x1 within stage2's linear range. Unlike the plan, the branch is on from power-up rather than only during the hand-over, because x1 must also stay near the balance point during the floor ramp. It fades through a follower from the hold ramp at the end of the hand-over.
+     - whole bench (CI, pop row), ``make pop-offset-3sigma`` and ``make pop-mismatch``
    * - R17
      - The pop figure compared samples 20 µs apart on a 1 µs grid.
      - serious
@@ -170,8 +170,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R27
      - A bounded hold lets its gate go at a threshold.
      - serious
-     - Not fixed yet, together with R16.
-     - listed as pending
+     - The hand-over is proportional: as the holds fade, the main loop takes whichever gate the offset frees through stage2's transconductance, with x1 near its balance point. With 3 mV in series with stage1's input, the largest 20 µs step of the hand-over is 1.9 mV for either sign (design deck at tt). Power-down mirrors it: the clamp comes back, then the holds ramp on, then the floor references fall.
+     - whole bench (CI, pop row), ``make pop-offset-3sigma``
    * - R28
      - Sense drains at the diode loads and MNS of one finger give about 7.5 % sigma of the floor.
      - serious

@@ -14,7 +14,8 @@ IN --/\/\/--+--/\/\/--+--> stage1 --x1--> stage2 ==gp==> MP --+--> OUT -- 16R ||
          to vcb       |             |               |  +-- floor_p <- MPS current           |
 HPCS --> cm_buffer --vcb------------+               +----- floor_n <- MNS current           |
 IREF --> bias: mirrors, floor ramps, clamp and mute ramps, power-down order                 |
-EN, CLK, RST_N --> sequencer (VDDD) --> level_up --> bias_en, floor_en, unclamp, unmute     |
+EN, CLK, RST_N --> sequencer (VDDD) --> level_up --> bias_en, floor_en, handover, unclamp,  |
+                                                      unmute                                 |
 EN --> level_up --> wake, straight to the bias ramps                                        |
                     READY <-- sequencer <-- level_down <-- ready_p, ready_n                 |
 HPCS senses the common at the jack ---------------------------------------------------------+
@@ -100,4 +101,6 @@ The full sign-off, as CI runs it, is `signoff run` on each configuration in `sig
 
 ## Wake and power-down
 
-EN high starts the bias through the sequencer after a two-flop synchroniser. The output devices are held off until floor_en, 20 clocks later, when both floor references ramp up together over about 100 µs. Once both floor loops report 80 % of the floor for 16 clocks, the x1 clamp opens over about 100 µs, and 50 clocks later the mute shunt's gate ramps up so that the input fades in. READY rises 150 clocks after unmute. EN low reaches the bias ramps directly through its own level shifter, a lost VDDD reads as EN low, and RST_N low clears the sequencer, which drops bias_en. Either way the shunt fades back on, then the clamp closes, then the floor references ramp down, and the bias is released once the floor ramp is below its threshold. EN low clears the sequencer asynchronously, so a stopped clock can neither keep the driver awake nor restart it unsequenced.
+EN high starts the bias through the sequencer after a two-flop synchroniser. Until floor_en, 20 clocks later, both output gates are parked off. At floor_en the parks release onto bounded holds of about 6.5 µA a gate, both floor references ramp up together over about 150 µs, and the floor amplifiers pull the gates against the holds, so MP and MN rise to their floor while the output stays at the common. Meanwhile a 6 kΩ clamp branch keeps x1 near stage2's balance point. Once both floor loops report 80 % of the floor for 16 clocks, the sequencer raises handover. The holds then fade over about 130 µs, so the main loop takes the gates proportionally, and the 6 kΩ branch fades at the end of that step. 160 clocks after handover, unclamp opens the 90 kΩ x1 clamp over about 50 µs, and 50 clocks later unmute starts the mute shunt's fade, which takes about 250 µs. READY rises 400 clocks after unmute, once the fade has ended at every corner.
+
+EN low reaches the bias ramps directly through its own level shifter, a lost VDDD reads as EN low, and RST_N low clears the sequencer, which drops bias_en. Either way the power-down mirrors the wake: the shunt fades back on, the clamp closes, the holds ramp back on with the 6 kΩ branch, the floor references ramp down, and the bias is released once the floor ramp is below its threshold. EN low clears the sequencer asynchronously, so a stopped clock can neither keep the driver awake nor restart it unsequenced.

@@ -89,8 +89,17 @@ Once the output stage was drawn, its extracted devices were renumbered and the i
 ## Slow whole run stopped on a time step at HPCS
 With the rebuilt floor amplifiers and stage2, the whole bench at the slow corner stopped 1.6 ms into power-down with 'timestep too small' at node hpcs (signoff run, slow). Stage1's sleep switches tied its tail, both folding nodes and the non-inverting input to the sense pin, which sits behind the bench's 100 Ω jack resistance. They now tie those nodes to inn, which the resistors hold at the common, and the same run completes with a 3.0 mV power-down step (whole bench, slow).
 
-## Wake step at floor_en (open)
-The gate parks still release at floor_en while the soft clamp holds x1 away from ref2, so one gate falls within a microsecond and OUT steps by 40 mV at tt and 53 mV at slow (whole bench). The bounded gate holds and the proportional hand-over that the plan gives for this are not built yet.
+## Wake step at floor_en
+The gate parks released at floor_en while the soft clamp held x1 away from ref2, so one gate fell within a microsecond and OUT stepped by 40 mV at tt and 53 mV at slow (whole bench). The parks now release at floor_en onto bounded holds of about 6.5 µA a gate, which the floor amplifiers override during the ramp, and the holds fade over about 130 µs in a sequencer step of their own while a 6 kΩ clamp branch keeps x1 within stage2's linear range. With a 3 mV offset in series with stage1's input the largest step in the hand-over is 1.9 mV (design deck at tt, both signs).
 
 ## Whole bench past its time limit in CI
 In a clean-clone CI run, the whole bench had not finished after 20 minutes at any corner, because it ran beside every other bench on 8 cores and now simulates the extracted output stage. The configuration now doubles every time-out. The slow stress run at state 2 stopped on a time step at node hpcs in the same run, and that case is listed as open.
+
+## Hold reference drawing current in power-down
+The first hold reference ran from VDD through its 160 kΩ resistor whatever the bias state, and the supply drew 8.3 µA with EN low (design deck, tt). A PMOS switch driven by bias_off now opens the resistor in power-down.
+
+## Low-gain clamp opened by a logic edge
+The 6 kΩ clamp branch was first opened by an inverter at the end of the hold ramp. With a 3 mV stage1 offset, 2.3 µA flowed through the branch from ref2, whose source impedance is about 35 kΩ, so ref2 sat 150 mV low and jumped back when the branch opened. The switch's gate charge added a further kick, OUT moved 30 mV in a microsecond, and the transient stopped on a time step at the same instant (design deck, tt). Slowing the edge to 3 µs left a 9.2 mV step. The branch's switch is now driven by a follower from the hold ramp, so it fades over about 30 µs at the end of the hand-over, and the largest step is 1.9 mV.
+
+## Mute fade and READY
+The mute shunt's gate ramp ran at 1.3 V/ms, so the fade took about 450 µs after unmute at the fast corner, and READY, 150 clocks after unmute, rose long before the fade ended. A ramp twice as fast cut the fade to 290 µs but gave a 6.7 mV step from the bench's 20 mV input rest. The ramp now runs 1.5 times as fast and READY rises 400 clocks after unmute.
