@@ -1,7 +1,7 @@
 # Drawn cells
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := output_stage
+DRAWN := output_stage floor_p floor_n
 
 .PHONY: layout layout-png
 all: layout
@@ -15,8 +15,8 @@ build/layout/%.gds: layout/%.tcl
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@; see build/layout/$*.log"; exit 1; }
 
-# draw the output stage's picture for the documentation
-layout-png: doc/output_stage_layout.png
+# draw each drawn cell's picture for the documentation
+layout-png: $(DRAWN:%=doc/%_layout.png)
 
-doc/output_stage_layout.png: build/layout/output_stage.gds scripts/layout_png.py
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@

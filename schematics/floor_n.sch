@@ -171,10 +171,22 @@ C {lab_pin.sym} 1380 2400 0 0 {name=l96 lab=na}
 C {lab_pin.sym} 1420 2430 0 1 {name=l97 lab=o}
 C {lab_pin.sym} 1420 2400 0 1 {name=l98 lab=VDD}
 T {matched to XMpa} 1490 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 2560 0 0 {name=Cc model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 2530 0 1 {name=l99 lab=xb}
-C {lab_pin.sym} 1400 2590 0 1 {name=l100 lab=gn}
-T {20 pF, returned to the cascode node so o carries only tens of fF} 1470 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 2560 0 0 {name=Cc1 model=cap_cmim w=57.475e-6 l=57.475e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 2530 0 1 {name=lc1t lab=xb}
+C {lab_pin.sym} 1400 2590 0 1 {name=lc1b lab=gn}
+T {20 pF in four units under the MIM area limit, returned to the cascode node so o carries only tens of fF} 1470 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 2720 0 0 {name=Cc2 model=cap_cmim w=57.475e-6 l=57.475e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 2690 0 1 {name=lc2t lab=xb}
+C {lab_pin.sym} 1400 2750 0 1 {name=lc2b lab=gn}
+T {one quarter of Cc} 1470 2710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 2880 0 0 {name=Cc3 model=cap_cmim w=57.475e-6 l=57.475e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 2850 0 1 {name=lc3t lab=xb}
+C {lab_pin.sym} 1400 2910 0 1 {name=lc3b lab=gn}
+T {one quarter of Cc} 1470 2870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 3040 0 0 {name=Cc4 model=cap_cmim w=57.475e-6 l=57.475e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 3010 0 1 {name=lc4t lab=xb}
+C {lab_pin.sym} 1400 3070 0 1 {name=lc4b lab=gn}
+T {one quarter of Cc} 1470 3030 0 0 0.2 0.2 {}
 T {pull-up} 2740 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=Mpu l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l101 lab=pur}
@@ -292,20 +304,3 @@ C {lab_pin.sym} 4180 1760 0 0 {name=l172 lab=r1b}
 C {lab_pin.sym} 4220 1790 0 1 {name=l173 lab=VSS}
 C {lab_pin.sym} 4220 1760 0 1 {name=l174 lab=VSS}
 T {output inverter} 4290 1750 0 0 0.2 0.2 {}
-T {estimated wire loads} 5540 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 5600 0 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 5600 -30 0 1 {name=l175 lab=vs}
-C {lab_pin.sym} 5600 30 0 1 {name=l176 lab=VSS}
-T {estimated wire load, 20 fF} 5670 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5600 160 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 5600 130 0 1 {name=l177 lab=o}
-C {lab_pin.sym} 5600 190 0 1 {name=l178 lab=VSS}
-T {estimated wire load, 10 fF} 5670 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5600 320 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 5600 290 0 1 {name=l179 lab=xb}
-C {lab_pin.sym} 5600 350 0 1 {name=l180 lab=VSS}
-T {estimated wire load, 10 fF} 5670 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5600 480 0 0 {name=Cw5 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 5600 450 0 1 {name=l181 lab=ns}
-C {lab_pin.sym} 5600 510 0 1 {name=l182 lab=VSS}
-T {estimated wire load, 30 fF} 5670 470 0 0 0.2 0.2 {}

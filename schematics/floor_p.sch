@@ -194,10 +194,22 @@ C {lab_pin.sym} 2780 2400 0 0 {name=l110 lab=na}
 C {lab_pin.sym} 2820 2430 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 2820 2400 0 1 {name=l112 lab=VSS}
 T {matched to XMna} 2890 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 2560 0 0 {name=Cc model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 2530 0 1 {name=l113 lab=gp}
-C {lab_pin.sym} 2800 2590 0 1 {name=l114 lab=xb}
-T {20 pF, returned to the cascode node so o carries only tens of fF} 2870 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 2560 0 0 {name=Cc1 model=cap_cmim w=57.475e-6 l=57.475e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 2530 0 1 {name=lc1t lab=gp}
+C {lab_pin.sym} 2800 2590 0 1 {name=lc1b lab=xb}
+T {20 pF in four units under the MIM area limit, returned to the cascode node so o carries only tens of fF} 2870 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 2720 0 0 {name=Cc2 model=cap_cmim w=57.475e-6 l=57.475e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 2690 0 1 {name=lc2t lab=gp}
+C {lab_pin.sym} 2800 2750 0 1 {name=lc2b lab=xb}
+T {one quarter of Cc} 2870 2710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 2880 0 0 {name=Cc3 model=cap_cmim w=57.475e-6 l=57.475e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 2850 0 1 {name=lc3t lab=gp}
+C {lab_pin.sym} 2800 2910 0 1 {name=lc3b lab=xb}
+T {one quarter of Cc} 2870 2870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 3040 0 0 {name=Cc4 model=cap_cmim w=57.475e-6 l=57.475e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 3010 0 1 {name=lc4t lab=gp}
+C {lab_pin.sym} 2800 3070 0 1 {name=lc4b lab=xb}
+T {one quarter of Cc} 2870 3030 0 0 0.2 0.2 {}
 T {pull-down} 4140 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4200 0 0 0 {name=Mpd l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 -30 0 1 {name=l115 lab=gp}
@@ -303,24 +315,3 @@ C {lab_pin.sym} 5580 1440 0 0 {name=l178 lab=c}
 C {lab_pin.sym} 5620 1470 0 1 {name=l179 lab=VSS}
 C {lab_pin.sym} 5620 1440 0 1 {name=l180 lab=VSS}
 T {output inverter} 5690 1430 0 0 0.2 0.2 {}
-T {estimated wire loads} 6940 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 7000 0 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 7000 -30 0 1 {name=l181 lab=vs}
-C {lab_pin.sym} 7000 30 0 1 {name=l182 lab=VSS}
-T {estimated wire load, 20 fF} 7070 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 7000 160 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 7000 130 0 1 {name=l183 lab=o}
-C {lab_pin.sym} 7000 190 0 1 {name=l184 lab=VSS}
-T {estimated wire load, 10 fF} 7070 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 7000 320 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 7000 290 0 1 {name=l185 lab=xb}
-C {lab_pin.sym} 7000 350 0 1 {name=l186 lab=VSS}
-T {estimated wire load, 10 fF} 7070 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 7000 480 0 0 {name=Cw4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 7000 450 0 1 {name=l187 lab=sd}
-C {lab_pin.sym} 7000 510 0 1 {name=l188 lab=VSS}
-T {estimated wire load, 20 fF} 7070 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 7000 640 0 0 {name=Cw5 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 7000 610 0 1 {name=l189 lab=ps}
-C {lab_pin.sym} 7000 670 0 1 {name=l190 lab=VSS}
-T {estimated wire load, 30 fF} 7070 630 0 0 0.2 0.2 {}
