@@ -130,8 +130,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R19
      - The mute shunt ramps in gate voltage, READY rises before the fade ends and power-down lasts 1.45 ms.
      - serious
-     - Not fixed yet.
-     - listed as pending
+     - Partly fixed. The shunt's gate ramp is 1.5 times as fast, the fade ends about 250 µs after unmute, and READY rises 400 clocks after unmute, after the fade at every corner. The fade is still a subthreshold sigmoid of a linear gate ramp, not shaped in conductance, and the power-down takes about 1 ms at the slow corner. Both are listed as pending.
+     - whole bench (CI, wake_settle and pop rows)
    * - R20
      - The catch devices carried 11 µA against an 80 µA need at ss, −20 °C, and the pair saw 1.24 V.
      - serious
