@@ -103,3 +103,15 @@ The 6 kΩ clamp branch was first opened by an inverter at the end of the hold ra
 
 ## Mute fade and READY
 The mute shunt's gate ramp ran at 1.3 V/ms, so the fade took about 450 µs after unmute at the fast corner, and READY, 150 clocks after unmute, rose long before the fade ended. A ramp twice as fast cut the fade to 290 µs but gave a 6.7 mV step from the bench's 20 mV input rest. The ramp now runs 1.5 times as fast and READY rises 400 clocks after unmute.
+
+## Snake resistor extracted with a negative width
+The kit's rppd snake generator leaves the second end about 0.13 µm short of the resistor body, so Magic extracted a bent rppd with one terminal twice and a negative width. The floor amplifier scripts paint that piece of poly into the generated cell. Each resistor is drawn as one snake, so the extraction has no inner nodes for the bench's node shunt to drain.
+
+## Resistor lost when the GDS is read back
+Magic writes rppd without its EXTBlock layer (111/0), so the resistor was not recognised when the GDS was read back for extraction. Each resistor cell now carries a MASKHINTS_EXTBLOCK property.
+
+## Guard ring too near a thick-oxide gate
+The generator's guard ring left 0.22 µm of implant beside a thick-oxide gate where pSD.i, i1, j and j1 need 0.4 µm (KLayout DRC). The floor amplifier scripts set set_y_to_guard to 0.6.
+
+## MIM array joined by column only
+A 2×2 array of cap_cmim units was joined only within each column, so the first LVS found two capacitor groups. Both plates now have tabs in each column.
