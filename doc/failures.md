@@ -115,3 +115,9 @@ The generator's guard ring left 0.22 µm of implant beside a thick-oxide gate wh
 
 ## MIM array joined by column only
 A 2×2 array of cap_cmim units was joined only within each column, so the first LVS found two capacitor groups. Both plates now have tabs in each column.
+
+## Stress run stopped on a time step at the slow corner, state 2 (open)
+The slow run at state 2 stopped at 2.68 ms with 'timestep too small', naming hpcs. The waveforms show nothing fast there, and HPCS stays within ±10 µV. At the stop the only devices whose drain and source swap are the off fb sleep switches, as fb falls through inn out of the 2 Vpp overload. Tying fa and fb to tail let that run finish but stopped tt state 1 in the VDD ramp, where the five level-shifter latches resolve together, so that wiring was not kept. Raising the Newton iteration limit did not help. The failure moves with small changes to the deck and hinges on the 8000/2 µm buffer input device's gate behind the bench's 100 Ω jack resistance. The driver's configuration now gives every node 1 fF, which let the slow wake deck run through its power-down.
+
+## Fixture shunt in every stress state
+ngspice reads every .option line before it evaluates .if, so the fixture's 1 GΩ node shunt, included for state 2 alone, also applies to states 1 and 3 of the stress bench. It adds about 4.5 µA of shunt current after sleep there, which the stress bench does not measure, and it sets floating nodes of the bias logic at 0 V. A pd bench started from the awake fixture point stopped on a time step when those nodes went below VSS as EN fell, so the power-down current after a wake is not yet measured.
