@@ -155,7 +155,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R24
      - After a wake and sleep at slow, the supply current climbs to 2 µA within 4.4 ms. The pd bench starts only cold.
      - serious
-     - Not fixed yet. A pd bench started from the awake fixture point stopped on a time step at the fast corner, because the fixture's node shunt sets floating nodes of the bias logic that go below VSS when EN falls, so the pd bench still starts cold. The whole bench at slow reads 0.002 µA at tt and 0.04 µA at fast 1.5 ms after EN falls.
+     - Not fixed yet. A pd bench started from the awake fixture point stopped on a time step at the fast corner, because the fixture's node shunt sets floating nodes of the bias logic that go below VSS when EN falls, so the pd bench still starts cold. The whole bench reads 0.005 µA at tt and 0.04 µA at fast 1.5 ms after EN falls, not yet at steady state.
      - listed as pending
    * - R25
      - The 9.4 ms stress run took 20 CPU minutes a corner and timed out at slow.
