@@ -11,16 +11,10 @@
 *          while CLK is still stopped
 .param state=1
 .param freq=1093.75 period={1/freq}
-
-* wake from EN at ten, READY by ten + twakemax at the latest
-.param ten=120u twakemax=1.2m tclkstop={ten + twakemax}
-
-* events after READY
-.param ttone=50u tpeak={ttone + period/4} trelease={tpeak + 10u} tsleep=50u twake={tsleep + 550u}
-.param amplitude={state == 1 ? 0.5 : 0}
+.param ten=120u tclkstop=1.02m ttone=1.05m tpeak={ttone + period/4} tsleep=1.05m twake=1.6m
 .param ttones=50u tstep={ttones + 3*period + 200u}
-.param tstop={state == 2 ? tstep + 500u : ten + twakemax + (state == 1 ? tpeak + 700u : twake + 500u)}
-.param treadyby={state == 2 ? 0 : ten + twakemax}
+.param tstop={state == 1 ? tpeak + 700u : state == 2 ? tstep + 500u : twake + 500u}
+.param treadyby={state == 2 ? 0 : state == 1 ? ttone : tsleep}
 .csparam state={state}
 .csparam tstop={tstop}
 .csparam treadyby={treadyby}
@@ -29,9 +23,6 @@
 .if (state == 2)
 
 .include $ROOT/benches/lib/sources.spice
-
-* Note that the fixture's 1 Gohm node shunts reach states 1 and 3 as well, because
-* ngspice takes every .option line before it evaluates .if.
 .include $ROOT/benches/lib/fixture.spice
 
 * tones of 1.2, 1.4 and 2 Vpp, one period each, then a step overload of each sign
@@ -61,32 +52,23 @@ vddd VDDD 0 pwl(0 0 100u {vdig})
 
 .include $ROOT/benches/lib/sources.spice
 
-* The wake lasts as long as the sequencer makes it, so every later event is timed
-* from READY's first rise. age counts from there at 1 V per ms and keeps counting
-* after READY falls. Braced expressions in these B sources are parenthesised,
-* because ngspice pastes them in as text.
-bage 0 age i = (v(READY) > ({vdig/2}) || v(age) > 1e-3) ? 1e-3 : 0
-cage age 0 1u
-rage age 0 1g
-
-* 1 Vpp tone from ttone after READY
-btone i1 cm v = v(age) > ({ttone/1e-3}) ? ({amplitude}) * sin(({2*pi*freq}) * (1e-3 * v(age) - ({ttone}))) : 0
+* 1 Vpp tone, after READY at every corner
+vtone i1 cm dc 0 sin(0 {state == 1 ? 0.5 : 0} {freq} {ttone})
 rin i1 IN 10
 
-* The host runs CLK from EN high until READY first rises, and never after tclkstop,
-* because every clock edge costs the transistor circuit about 20 time steps.
+* The host runs CLK from EN high until READY, and never after tclkstop, because
+* every clock edge costs the transistor circuit about 20 time steps.
 vclkraw clkraw 0 pulse(0 {vdig} {ten - 4.5u} 20n 20n 0.48u 1u {(tclkstop - ten) / 1u + 4})
-bclk clks 0 v = v(clkraw) * max(0, min(1, 1 - v(READY) / ({vdig}))) * max(0, min(1, 1 - v(age) / 1e-3))
+bclk clks 0 v = v(clkraw) * max(0, min(1, 1 - v(READY) / {vdig}))
 rclk clks CLK 100
 
 * EN high at ten. State 1 drops EN and RST_N together at the tone peak and lifts
-* RST_N 10 us later. State 3 drops EN with CLK stopped and lifts it again at twake.
-venraw enraw 0 pwl(0 0 {ten} 0 {ten + 20n} {vdig})
+* RST_N after 10 us. State 3 drops EN with CLK stopped and lifts it again at twake.
 .if (state == 1)
-ben ens 0 v = v(enraw) * max(0, min(1, (({tpeak}) - 1e-3 * v(age)) / 2e-8))
-brst rsts 0 v = ({vdig}) * min(1, max(0, min(1, (({tpeak}) - 1e-3 * v(age)) / 2e-8)) + max(0, min(1, (1e-3 * v(age) - ({trelease})) / 2e-8)))
+ven ens 0 pwl(0 0 {ten} 0 {ten + 20n} {vdig} {tpeak} {vdig} {tpeak + 20n} 0)
+vrst rsts 0 pwl(0 {vdig} {tpeak} {vdig} {tpeak + 20n} 0 {tpeak + 10u} 0 {tpeak + 10.02u} {vdig})
 .else
-ben ens 0 v = v(enraw) * min(1, max(0, min(1, (({tsleep}) - 1e-3 * v(age)) / 2e-8)) + max(0, min(1, (1e-3 * v(age) - ({twake})) / 2e-8)))
+ven ens 0 pwl(0 0 {ten} 0 {ten + 20n} {vdig} {tsleep} {vdig} {tsleep + 20n} 0 {twake} 0 {twake + 20n} {vdig})
 vrst rsts 0 {vdig}
 .endif
 ren ens EN 1k

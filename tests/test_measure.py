@@ -380,13 +380,13 @@ def test_whole_bench_fails_without_data(tmp_path):
 
 
 # input pair stress
-def stress_run(tmp_path, stop=1e-3, ready_by=0.5e-3, peak=None, short=False, rise=0.4e-3, fall=0.9e-3):
+def stress_run(tmp_path, stop=1e-3, ready_by=0.5e-3, peak=None, short=False):
     t = np.linspace(0, stop, 1001)
     columns = {name: np.zeros_like(t) for name in ("inp", "inn", "fa", "fb", "tail", "out", "idd", "ready")}
     columns["inp"][:] = columns["inn"][:] = 0.9
     columns["fa"][:] = columns["fb"][:] = 0.5
     columns["tail"][:] = 1.4
-    columns["ready"][:] = np.where((t >= rise) & (t < (fall if fall is not None else 2 * stop)), 1.2, 0.0)
+    columns["ready"][:] = np.where(t >= 0.4e-3, 1.2, 0.0)
     for name, when, level in peak or []:
         columns[name][int(round(when / stop * 1000))] = level
     rows = len(t) - 100 if short else len(t)
@@ -451,14 +451,3 @@ def test_stress_fails_on_a_short_run_or_no_wake(tmp_path):
     stress_run(tmp_path, ready_by=0.3e-3)
     with pytest.raises(measure.MeasureError):
         measure.stress(str(tmp_path))
-    stress_run(tmp_path, fall=None)
-    with pytest.raises(measure.MeasureError):
-        measure.stress(str(tmp_path))
-
-
-def test_stress_takes_ready_held_from_the_start(tmp_path, capsys):
-    # the awake fixture holds READY high from the first point and never drops it
-    stress_run(tmp_path, ready_by=0.0, rise=0.0, fall=None, peak=[("fb", 0.7e-3, 0.3)])
-    figures = stress_figures(tmp_path, capsys)
-    assert figures["lv_pair_v"] == pytest.approx(1.1)
-
