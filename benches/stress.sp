@@ -11,7 +11,7 @@
 *          while CLK is still stopped
 .param state=1
 .param freq=1093.75 period={1/freq}
-.param ten=120u tclkstop=1.02m ttone=1.05m tpeak={ttone + period/4} tsleep=1.05m twake=1.6m
+.param ten=120u tclkstop=1.12m ttone=1.15m tpeak={ttone + period/4} tsleep=1.15m twake=1.7m
 .param ttones=50u tstep={ttones + 3*period + 200u}
 .param tstop={state == 1 ? tpeak + 700u : state == 2 ? tstep + 500u : twake + 500u}
 .param treadyby={state == 2 ? 0 : state == 1 ? ttone : tsleep}

@@ -1,8 +1,8 @@
 * Bench common and reference
 
-* headset common, sensed at the jack
+* headset common, sensed at the jack through 1 ohm of contact and trace
 vcm cm 0 {vcm}
-rhpcs cm HPCS 100
+rhpcs cm HPCS 1
 
 * reference current from the bench mirror
 iref 0 refd 10u
