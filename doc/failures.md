@@ -121,3 +121,6 @@ The slow run at state 2 stopped at 2.68 ms with 'timestep too small', naming hpc
 
 ## Fixture shunt in every stress state
 ngspice reads every .option line before it evaluates .if, so the fixture's 1 GΩ node shunt, included for state 2 alone, also applies to states 1 and 3 of the stress bench. It adds about 4.5 µA of shunt current after sleep there, which the stress bench does not measure, and it sets floating nodes of the bias logic at 0 V. A pd bench started from the awake fixture point stopped on a time step when those nodes went below VSS as EN fell, so the power-down current after a wake is not yet measured.
+
+## Slow whole run stopped in the power-down
+With the hand-over built, the whole bench at the slow corner stopped 1.22 ms after EN fell with 'timestep too small', as the holds-full detector switched on the falling hold ramp (whole bench, slow, nodes saved). A 20 fF load on the detector's nodes moved the stop to 1.36 ms, and a 2 pF pad capacitance on HPCS did not move it. With HPCS sensed through 1 Ω instead of 100 Ω the run completed, with a 5.7 mV wake step, a 4.3 mV power-down step and 0.009 µA from VDD 1.5 ms after EN fell. A sense line to a jack contact has about 1 Ω, so the benches now use that, and the 100 Ω value is not kept as a case because it failed only in the solver. The same stops at HPCS were seen in the slow stress run at state 2, which completes with 1 fF on every node.
