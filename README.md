@@ -23,37 +23,39 @@ HPCS senses the common at the jack ---------------------------------------------
 
 ## Results
 
-The figures below come from `signoff run signoff/pocalm.toml` and, for the whole bench at slow, `signoff sim signoff/pocalm.toml whole --corner slow`, both on the circuit of the commit that carries this table, on transistors. A clean-clone CI run of that circuit with a 20 minute bench limit timed out on the whole bench and stopped on a time step in the slow stress run at state 2. The limits are now doubled. A clean-clone CI run then took 43 minutes on 8 cores (2578 s), against the 30 that the specification aims at, and ended in SIGNOFF OPEN with every miss on the pending list. The output stage is drawn and simulated from its extraction (capacitance only). Every other cell is a schematic with estimated wire loads. Corners: tt is tt, 1.8 V, 27 °C; slow is ss, 1.7 V, −20 °C with passives at wcs; fast is ff, 1.9 V, 85 °C with passives at bcs. A figure marked open is listed in `signoff/pending` with its reason.
+The figures below come from a clean-clone CI run of commit a5703cd (`.ci/run`, `signoff run` on every configuration), which took 2050 s (34 minutes) on 8 cores, against the 30 that the specification aims at. It ended in SIGNOFF PASS for `signoff/output_stage.toml`, `signoff/floor_p.toml` and `signoff/floor_n.toml` and in SIGNOFF OPEN for `signoff/pocalm.toml`, with every miss on the pending list and both planted faults caught. In the driver's benches the output stage is simulated from its extraction (capacitance only). The floor amplifiers are drawn and signed off in their own configurations, but the driver still takes them from their schematics, because their extraction made the clocked whole and stress runs about three times slower. Every other cell is a schematic with estimated wire loads. Corners: tt is tt, 1.8 V, 27 °C; slow is ss, 1.7 V, −20 °C with passives at wcs; fast is ff, 1.9 V, 85 °C with passives at bcs. A figure marked open is listed in `signoff/pending` with its reason.
 
 | Row | Specification's limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
-| function_tt, function, gain error after wake (dB) | within ±0.1 | −0.00005 | −0.00004 | −0.0001 | extracted output stage | met |
+| function_tt, function, gain error after wake (dB) | within ±0.1 | −0.00004 | −0.00004 | −0.0001 | extracted output stage | met |
 | thd at 1 Vpp, every resolved harmonic (dB) | at most −70 | −74.4 | −72.3 | −75.3 | extracted output stage | met |
 | thd to 24 kHz, printed beside it (dB) | reported | −82.1 | −80.7 | −82.2 | extracted output stage | printed |
 | least idle-side current, share of its floor | at least 0.5 (plan) | 0.92 | 0.87 | 0.94 | extracted output stage | met |
 | thd_stretch_typ (dB) | at most −80 at tt | −74.4 | | | extracted output stage | stretch, missed |
-| thd_stretch_1v4 at 1.4 Vpp (dB) | at most −60 at tt | −78.2 | | | extracted output stage | stretch, met |
-| pm_load, 16 Ω ∥ 100 pF (°) | at least 55 | 98.3 | 83.1 | 102.1 | extracted output stage | met |
-| pm_cap, 100 pF alone (°) | at least 55 | 93.9 | 98.2 | 89.0 | extracted output stage | met |
-| pm_floor_p (°) | at least 45 | 107.2 | 108.0 | 105.9 | extracted output stage | met |
-| pm_floor_n (°) | at least 45 | 103.0 | 100.0 | 102.3 | extracted output stage | met |
-| floor loop gain at the idle point, p and n (dB) | at least 40 (plan) | 48.9, 52.5 | 58.5, 55.0 | 35.1, 45.7 | extracted output stage | p missed at fast, open |
+| thd_stretch_1v4 at 1.4 Vpp (dB) | at most −60 at tt | −78.3 | | | extracted output stage | stretch, met |
+| pm_load, 16 Ω ∥ 100 pF (°) | at least 55 | 96.3 | 81.8 | 100.4 | extracted output stage | met |
+| pm_cap, 100 pF alone (°) | at least 55 | 93.9 | 98.7 | 88.7 | extracted output stage | met |
+| pm_floor_p (°) | at least 45 | 107.4 | 108.1 | 105.9 | extracted output stage | met |
+| pm_floor_p, floor_p drawn, own configuration (°) | at least 45 | 104.2 | 105.2 | 102.7 | extracted floor_p | met |
+| pm_floor_n (°) | at least 45 | 103.1 | 100.1 | 102.2 | extracted output stage | met |
+| pm_floor_n, floor_n drawn, own configuration (°) | at least 45 | 99.5 | 97.9 | 99.2 | extracted floor_n | met |
+| floor loop gain at the idle point, p and n (dB) | at least 40 (plan) | 48.6, 52.6 | 58.1, 55.0 | 34.8, 45.8 | extracted output stage | p missed at fast, open |
 | pm_buffer (°) | at least 45 | 63.7 | 59.7 | 60.1 | schematic | met |
 | floor_p_start, floor_n_start | 1 | 1, 1 | 1, 1 | 1, 1 | extracted output stage | met |
-| noise, 20 Hz to 24 kHz at 85 °C (µVrms) | at most 6 at tt | 5.92 | | | extracted output stage | met |
-| iq, standing current (mA) | 0.4 to 1.0 | 0.602 | 0.597 | 0.623 | extracted output stage | met |
-| iq_mismatch, 30 samples (mA) | 0.4 to 1.0 | 0.529 to 0.675 | 0.497 to 0.741 | 0.562 to 0.689 | extracted output stage | met |
-| iq mean ± 3σ over the 30 samples (mA) | inside 0.4 to 1.0 | 0.596 ± 0.113 | 0.593 ± 0.165 | 0.618 ± 0.101 | extracted output stage | met |
+| noise, 20 Hz to 24 kHz at 85 °C (µVrms) | at most 6 at tt | 5.91 | | | extracted output stage | met |
+| iq, standing current (mA) | 0.4 to 1.0 | 0.603 | 0.598 | 0.625 | extracted output stage | met |
+| iq_mismatch, 30 samples (mA) | 0.4 to 1.0 | 0.545 to 0.674 | 0.530 to 0.678 | 0.572 to 0.691 | extracted output stage | met |
+| iq mean ± 3σ over the 30 samples (mA) | inside 0.4 to 1.0 | 0.590 ± 0.094 | 0.587 ± 0.115 | 0.612 ± 0.089 | extracted output stage | met |
 | power at 1.8 V (mW) | at most 4.5 at tt | 2.61 | | | extracted output stage | met |
-| offset, 3σ of 30 samples (mV) | reported | 0.98 | | | extracted output stage | stretch |
+| offset, 3σ of 30 samples (mV) | reported | 0.68 | | | extracted output stage | reported |
 | pd_current (µA) | at most 1 at fast | | | 0.043 | extracted output stage | met |
-| wake_settle (ms) | at most 1 | 0.59 | 0.52 | 0.67 | extracted output stage | met |
-| pop, largest 20 µs max − min (mV) | at most 10 | 40.4 | 52.6 | 19.0 | extracted output stage | open |
-| lv_pair, worst of states 1, 2 and 3 (V) | at most 1.2 | 1.060 | 1.121 (state 2 stops on a time step) | 0.877 | extracted output stage | open |
+| wake_settle (ms) | at most 1 | 0.78 | 0.82 | 0.76 | extracted output stage | met |
+| pop, largest 20 µs max − min (mV) | at most 10 | 5.09 | 5.72 | 4.70 | extracted output stage | met |
+| lv_pair, worst of states 1, 2 and 3 (V) | at most 1.2 | 1.062 | 1.117 (state 2 stops on a time step) | 0.877 | extracted output stage | open |
 | model_ugf (%) | at most 20 | | | | | not built |
 | seq_bench, seq_reset, seq_route, seq_slack_slow, seq_slack_fast | 0 | | | | | not built |
 
-The benches are whole (function rows, floor start, wake_settle, pop), thd, loop, floor_loop, buffer_loop, noise, idle (iq rows, power, offset), pd and stress (lv_pair, at state 1, 2 and 3). The noise figure splits into 18.1 µV² from the four resistors, 11.6 µV² from stage1 and 4.7 µV² from cm_buffer. The floor loops' margins are the lower of the loop at the idle point (2 mV from the common) and the loop carrying 2 mA. The pop steps come from the release of the gate parks at floor_en. The bounded holds and the hand-over step that the plan gives for it are not built yet. The recorded runs outside CI are in `doc/runs.md`, the design review's findings in `doc/design_review.rst`, and each design failure in `doc/failures.md`.
+The benches are whole (function rows, floor start, wake_settle, pop), thd, loop, floor_loop, buffer_loop, noise, idle (iq rows, power, offset), pd and stress (lv_pair, at state 1, 2 and 3). The noise figure splits into 18.1 µV² from the four resistors, 11.6 µV² from stage1 and 4.7 µV² from cm_buffer. The floor loops' margins are the lower of the loop at the idle point (2 mV from the common) and the loop carrying 2 mA. The pop figure at every corner is set by the unmute fade of the whole bench's 20 mV input rest. The hand-over itself moves OUT by under 2 mV in any 20 µs with 3 mV in series with stage1's input (design deck at tt, both signs). The recorded runs outside CI are in `doc/runs.md`, the design review's findings in `doc/design_review.rst`, and each design failure in `doc/failures.md`.
 
 ## Set-up and use
 
@@ -67,7 +69,7 @@ Run the tests (measurement scripts and the sequencer testbench):
 
     make test
 
-The full sign-off, as CI runs it, is `signoff run` on each configuration in `signoff/`: `signoff/pocalm.toml` for the driver and `signoff/output_stage.toml` for the drawn output stage.
+The full sign-off, as CI runs it, is `signoff run` on each configuration in `signoff/`: `signoff/pocalm.toml` for the driver, and `signoff/output_stage.toml`, `signoff/floor_p.toml` and `signoff/floor_n.toml` for the drawn cells.
 
 ## Layout of the repository
 
