@@ -103,3 +103,7 @@ Both gates stay under control in every case, so the sign of the skew holds at 6Ï
 | floor_p_start, floor_n_start | 1, 1 | 1, 1 in every sample |
 
 The wake step misses the 10 mV limit in every sample. It comes from the release of the output-gate parks at floor_en, where gp falls by about 0.7 V within a microsecond and MP conducts briefly, and it is listed as open. The power-down steps stay under the limit in every sample.
+
+## Pop with a stage1 offset, and EN falling at a 20 Hz peak
+
+`make pop-offset-3sigma` runs the whole bench at tt with 0.5 mV in series with stage1's non-inverting input, each sign in turn, and `make pop-en-fall-20hz` runs it with a 20 Hz, 1 Vpp tone and EN falling at its first peak. Neither has yet run to completion on the circuit with the hand-over step. The first runs of the offset cases were stopped after 33 CPU minutes to free the cores for CI. A wake design deck with 3 mV in series with stage1's input, six times the offset above, gave a largest hand-over step of 1.9 mV for +3 mV and 1.7 mV for âˆ’3 mV at tt, and both cases stay listed in `signoff/pending` until these targets have run.
