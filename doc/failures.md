@@ -124,3 +124,6 @@ ngspice reads every .option line before it evaluates .if, so the fixture's 1 GΩ
 
 ## Slow whole run stopped in the power-down
 With the hand-over built, the whole bench at the slow corner stopped 1.22 ms after EN fell with 'timestep too small', as the holds-full detector switched on the falling hold ramp (whole bench, slow, nodes saved). A 20 fF load on the detector's nodes moved the stop to 1.36 ms, and a 2 pF pad capacitance on HPCS did not move it. With HPCS sensed through 1 Ω instead of 100 Ω the run completed, with a 5.7 mV wake step, a 4.3 mV power-down step and 0.009 µA from VDD 1.5 ms after EN fell. A sense line to a jack contact has about 1 Ω, so the benches now use that, and the 100 Ω value is not kept as a case because it failed only in the solver. The same stops at HPCS were seen in the slow stress run at state 2, which completes with 1 fF on every node.
+
+## Drawn floor amplifiers too slow for the clocked benches
+With floor_p and floor_n taken from their extraction in the driver's configuration, the whole bench at slow and the stress bench at states 1 and 3 used over 35 CPU minutes each and were still running, where the same benches with the schematic floor amplifiers took about 15. The short benches (floor_loop, idle, thd) ran on the extraction with margins 2 to 4° lower and the same standing current. The driver's configuration now takes the floor amplifiers from their schematics, and the case is listed as pending.
