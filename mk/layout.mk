@@ -15,6 +15,9 @@ build/layout/%.gds: layout/%.tcl
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@; see build/layout/$*.log"; exit 1; }
 
+# both floor amplifiers source the shared rows and channel
+build/layout/floor_p.gds build/layout/floor_n.gds: layout/floor_rows.tcl
+
 # draw each drawn cell's picture for the documentation
 layout-png: $(DRAWN:%=doc/%_layout.png)
 
