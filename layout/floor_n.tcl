@@ -7,7 +7,7 @@ set ports {VDD VSS gn ns vcb idown ibias ready hold}
 set lower {
     mos sg13_hv_nmos 5 2 2 {nb nb VSS VSS}
     mos sg13_hv_nmos 5 2 1 {vfg nb VSS VSS}
-    mos sg13_hv_nmos 1.5 10 1 {clg nb VSS VSS}
+    mos sg13_hv_nmos 1 10 1 {clg nb VSS VSS}
     res 2 44.04 4 vs VSS
     res 2 44.04 4 idown VSS
     res 0.5 40.18 38 tl sv

@@ -50,7 +50,7 @@ set upper {
     mos sg13_hv_pmos 5 1 2 {ibias ibias VDD VDD}
     mos sg13_hv_pmos 5 1 2 {nb ibias VDD VDD}
     mos sg13_hv_pmos 5 1 1 {vfg ibias VDD VDD}
-    mos sg13_hv_pmos 1.5 5 1 {clg ibias VDD VDD}
+    mos sg13_hv_pmos 1 5 1 {clg ibias VDD VDD}
     mos sg13_hv_pmos 10 1 2 {pc pc vcb vcb}
     mos sg13_hv_pmos 10 1 8 {sd pc ps ps}
 

@@ -205,12 +205,12 @@ C {lab_pin.sym} 2820 350 0 1 {name=l109 lab=pus}
 C {lab_pin.sym} 2820 320 0 1 {name=l110 lab=VDD}
 T {off while the gate is held and asleep} 2890 310 0 0 0.2 0.2 {}
 T {clamp of o} 2740 550 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 640 0 0 {name=Mir l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 640 0 0 {name=Mir l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 610 0 1 {name=l111 lab=clg}
 C {lab_pin.sym} 2780 640 0 0 {name=l112 lab=nb}
 C {lab_pin.sym} 2820 670 0 1 {name=l113 lab=VSS}
 C {lab_pin.sym} 2820 640 0 1 {name=l114 lab=VSS}
-T {0.3 uA, under a quarter of the leg skew} 2890 630 0 0 0.2 0.2 {}
+T {0.2 uA, so the idle pull-up leaves the leg skew to the acting loop} 2890 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 800 0 0 {name=Mr2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 770 0 1 {name=l115 lab=r1}
 C {lab_pin.sym} 2780 800 0 0 {name=l116 lab=clg}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 2820 1250 0 1 {name=l125 lab=o}
 C {lab_pin.sym} 2780 1280 0 0 {name=l126 lab=clg}
 C {lab_pin.sym} 2820 1310 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 2820 1280 0 1 {name=l128 lab=VDD}
-T {holds o where XMpu carries about 0.3 uA} 2890 1270 0 0 0.2 0.2 {}
+T {holds o where XMpu carries about 0.2 uA} 2890 1270 0 0 0.2 0.2 {}
 T {ready} 4140 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 4200 0 0 0 {name=Rt w=1e-6 l=533e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4200 -30 0 1 {name=l129 lab=vt}

@@ -228,12 +228,12 @@ C {lab_pin.sym} 4220 350 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 4220 320 0 1 {name=l124 lab=VSS}
 T {off while the gate is held and asleep} 4290 310 0 0 0.2 0.2 {}
 T {clamp of o} 4140 550 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4200 640 0 0 {name=Mir l=5u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 640 0 0 {name=Mir l=5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 610 0 1 {name=l125 lab=VDD}
 C {lab_pin.sym} 4180 640 0 0 {name=l126 lab=ibias}
 C {lab_pin.sym} 4220 670 0 1 {name=l127 lab=clg}
 C {lab_pin.sym} 4220 640 0 1 {name=l128 lab=VDD}
-T {0.3 uA, under a quarter of the leg skew} 4290 630 0 0 0.2 0.2 {}
+T {0.2 uA, so the idle pull-down leaves the leg skew to the acting loop} 4290 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4200 800 0 0 {name=Mr2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 770 0 1 {name=l129 lab=clg}
 C {lab_pin.sym} 4180 800 0 0 {name=l130 lab=clg}
@@ -255,7 +255,7 @@ C {lab_pin.sym} 4220 1250 0 1 {name=l139 lab=VDD}
 C {lab_pin.sym} 4180 1280 0 0 {name=l140 lab=clg}
 C {lab_pin.sym} 4220 1310 0 1 {name=l141 lab=o}
 C {lab_pin.sym} 4220 1280 0 1 {name=l142 lab=VSS}
-T {holds o where XMpd carries about 0.3 uA} 4290 1270 0 0 0.2 0.2 {}
+T {holds o where XMpd carries about 0.2 uA} 4290 1270 0 0 0.2 0.2 {}
 T {ready} 5540 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 5600 0 0 0 {name=Rt w=1e-6 l=533e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5600 -30 0 1 {name=l143 lab=VDD}
