@@ -105,8 +105,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R14
      - At ff, 85 °C both floor amplifiers were railed off while their pull devices conducted, so the loops did not set the standing current.
      - serious
-     - The inactive pull device is held at about 0.3 µA, under a quarter of the leg skew, by a clamp referred to a replica with the same source resistor.
-     - floor_loop bench (CI), which refuses a margin under 20 dB of loop gain and prints the gain at the idle point
+     - The inactive pull device is held near 0.2 µA by a clamp referred to a replica with the same source resistor, so the acting loop absorbs most of the leg skew. At the idle point, 2 mV from the common, the idle amplifier is still partly in its linear range and its pull device carries up to about 1 µA at the fast corner. Each loop keeps at least 50 dB of loop gain there at tt, slow, fast and the six crossings. A deeper clamp raises that gain but makes the hand-over at each crossing abrupt and costs THD.
+     - floor_loop bench (CI), which refuses a margin under 20 dB of loop gain and prints the gain at the idle point, ``make crossings`` and the thd bench (CI)
    * - R15
      - The margin wrapped the phase, so a loop at −245° read +65°.
      - serious

@@ -29,7 +29,7 @@ At the cold crossing the input NMOS of level_up carries 58 µA against 5.96 µA 
 | tt_wcs | tt | 27 °C | 1.8 V | 1.2 V | wcs |
 | tt_bcs | tt | 27 °C | 1.8 V | 1.2 V | bcs |
 
-The record below was made on the circuits of commit 25fd38f with the target of commit ce29a04, which changes only the make files. Every run completed, every row was met and the target exited 0. One design target was missed, the PMOS floor loop's idle gain at ff_hot_low, and it is listed in `signoff/pending`.
+The record below was made on the circuits of commit 25fd38f with the target of commit ce29a04, which changes only the make files. Every run completed, every row was met and the target exited 0. The floor loop table was rerun on commit 931bf31, with the floor amplifiers' clamp at 0.2 µA, through `signoff sim build/crossings/crossings.toml floor_loop` at all six crossings. The other tables have not been rerun on that commit.
 
 The main loop must keep 55° with 16 Ω ∥ 100 pF (pm_load) and with 100 pF alone (pm_cap), and the buffer 45°.
 
@@ -48,14 +48,14 @@ Each floor loop must keep 45°, taken as the lower of the loop at the idle point
 
 | Case | pm_floor_p (°) | pm_floor_n (°) | idle gain p (dB) | idle gain n (dB) |
 |---|---|---|---|---|
-| ss_cold_high | 107.6 | 103.5 | 58.4 | 55.4 |
-| ff_hot_low | 106.2 | 102.3 | **36.4, under the target** | 47.4 |
-| ss_hot | 110.3 | 101.8 | 43.9 | 50.5 |
-| ff_cold | 104.7 | 101.6 | 46.8 | 54.9 |
-| tt_wcs | 108.4 | 103.4 | 53.1 | 53.0 |
-| tt_bcs | 105.7 | 102.4 | 43.5 | 51.8 |
+| ss_cold_high | 107.8 | 103.7 | 60.1 | 57.2 |
+| ff_hot_low | 106.3 | 102.3 | 51.3 | 52.3 |
+| ss_hot | 110.4 | 101.9 | 52.9 | 52.8 |
+| ff_cold | 104.8 | 101.6 | 55.5 | 56.9 |
+| tt_wcs | 108.6 | 103.5 | 58.9 | 55.0 |
+| tt_bcs | 105.7 | 102.5 | 55.1 | 54.5 |
 
-The PMOS loop's idle gain follows the passives as well as the transistors. With typical transistors it reads 53.1 dB at wcs, 48.9 dB at the typical corner and 43.5 dB at bcs, and it is lowest with fast, hot transistors (35.1 dB at the fast corner). The same loop carrying 2 mA keeps 72.7 dB at ff_hot_low, so the shortfall comes from the idle operating point and not from the amplifier's own gain.
+Before the clamp was set at 0.2 µA, the PMOS loop's idle gain was 36.4 dB at ff_hot_low, 43.5 dB at tt_bcs and 43.9 dB at ss_hot, because the idle NMOS loop's pull-up still carried over 1 µA there and opposed it through the main loop. The loops carrying 2 mA keep 70 to 77 dB at every crossing.
 
 The standing current iq must stay between 0.4 and 1.0 mA. Signoff judged the power row at every crossing, although the specification names 1.8 V, 27 °C and typical transistors, which only tt_wcs and tt_bcs share.
 
