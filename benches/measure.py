@@ -382,6 +382,106 @@ def stress(folder):
     report("lv_pair_v", value)
 
 
+def window_mean(time, value, start, stop):
+    """Time-weighted mean of value over [start, stop], on the simulator's own points."""
+    if start < time[0] - 1e-12 or stop > time[-1] + 1e-12 or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the data")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.interp(t, time, value)
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def window_drift(time, value, start, stop, points=400):
+    """Change of value across [start, stop] along its least-squares straight line."""
+    grid, samples = resample(time, value, start, stop, (stop - start) / points)
+    return float(np.polyfit(grid - start, samples, 1)[0]) * (stop - start)
+
+
+def sequencer_handover(time, ready_p, ready_n, tfloor, half, ready_filter):
+    """Clock edge at which the sequencer raises handover, from both loop flags.
+
+    CLK rises at 0.5 us and every 1 us after. The flags pass two synchroniser flops
+    and must then hold for ready_filter clocks."""
+    rises = []
+    for flag in (ready_p, ready_n):
+        if value_at(time, flag, tfloor) >= half:
+            raise MeasureError("a ready flag is already up at floor_en")
+        rises.append(first_crossing(time, flag, half, tfloor))
+    if None in rises:
+        raise MeasureError("a floor loop never raised its ready flag")
+    ready = max(rises)
+    first_edge = math.ceil((ready - 0.5e-6) / 1e-6) * 1e-6 + 0.5e-6
+    return ready, first_edge + (ready_filter + 1) * 1e-6
+
+
+PD = ["idd", "iddd", "en", "handover", "ready_p", "ready_n", "out", "hpcs"]
+PD_SHARE = 0.02
+PD_FLOOR = 1e-9
+
+
+def pd(folder):
+    """Power-down supply current from a cold start and after a wake and sleep, in uA.
+
+    The cold figure is taken over the final window before EN rises, and the other over
+    the final window of the run. Each must hold still there: its straight-line drift
+    across the window may be at most PD_SHARE of its mean or PD_FLOOR, whichever is
+    larger."""
+    table = load_wrdata(os.path.join(folder, "pd.txt"), PD)
+    run = load_params(os.path.join(folder, "pd.params"))
+    for key in ("vdig", "ten", "tfloor", "ready_filter", "thandover", "tsleep", "tstop", "twindow"):
+        if key not in run:
+            raise MeasureError(f"pd.params gives no {key}")
+    t = table["time"]
+    half = run["vdig"] / 2
+    supply = -(table["idd"] + table["iddd"])
+
+    # a run cut short by a failed time step must not pass
+    if t[-1] < run["tstop"] * (1 - 1e-6):
+        raise MeasureError(f"run ended at {t[-1] * 1e3:.4g} ms, short of {run['tstop'] * 1e3:.4g} ms")
+    windows = {"cold": (run["ten"] - 1e-6 - run["twindow"], run["ten"] - 1e-6),
+               "wake": (run["tstop"] - run["twindow"], run["tstop"])}
+    if windows["cold"][0] < 100e-6:
+        raise MeasureError("the cold window starts within 100 us of the power-up")
+    if windows["wake"][0] <= run["tsleep"]:
+        raise MeasureError("the final window starts before EN falls")
+
+    # the wake must follow the sequencer and end awake
+    if value_at(t, table["en"], run["ten"] - 1e-6) > half or value_at(t, table["en"], run["ten"] + 1e-6) < half:
+        raise MeasureError("EN did not rise when pd.params says")
+    ready, handover = sequencer_handover(t, table["ready_p"], table["ready_n"], run["tfloor"], half,
+                                         int(run["ready_filter"]))
+    if abs(handover - run["thandover"]) > 0.1e-6:
+        raise MeasureError(f"handover driven at {run['thandover'] * 1e6:.6g} us where the sequencer "
+                           f"gives {handover * 1e6:.6g} us")
+    flags = (t >= ready + 0.1e-6) & (t <= run["thandover"])
+    if np.min(np.minimum(table["ready_p"][flags], table["ready_n"][flags])) < half:
+        raise MeasureError("a ready flag fell before handover")
+    driven = first_crossing(t, table["handover"], half, run["tfloor"])
+    if driven is None or abs(driven - run["thandover"]) > 1e-6:
+        raise MeasureError("handover_d did not rise when pd.params says")
+    if value_at(t, table["en"], run["tsleep"] - 1e-6) < half or value_at(t, table["en"], run["tsleep"] + 1e-6) > half:
+        raise MeasureError("EN did not fall when pd.params says")
+    awake = value_at(t, supply, run["tsleep"] - 1e-6)
+    print(f"ready_us = {(ready - run['ten']) * 1e6:.6g}")
+    print(f"idd_awake_ma = {awake * 1e3:.6g}")
+    if awake < 0.4e-3:
+        raise MeasureError(f"the driver draws {awake * 1e3:.3g} mA before EN falls, so it never woke")
+
+    # mean and drift of the supply current over each window
+    figures, moving = {}, []
+    for case, (start, stop) in windows.items():
+        figures[case] = window_mean(t, supply, start, stop)
+        drift = window_drift(t, supply, start, stop)
+        print(f"idd_{case}_ua = {figures[case] * 1e6:.6g}")
+        print(f"idd_{case}_drift_ua = {drift * 1e6:.6g}")
+        if abs(drift) > max(PD_SHARE * abs(figures[case]), PD_FLOOR):
+            moving.append(f"{case} moved {drift * 1e6:.3g} uA")
+    if moving:
+        raise MeasureError(f"not settled over a final {run['twindow'] * 1e3:.4g} ms: " + ", ".join(moving))
+    report("idd_ua", max(figures.values()), 1e6)
+
+
 NOISE_PARTS = ("flicker", "ibd", "ibs", "idid", "ididedge", "igd", "igig", "igs",
                "rbulk", "rdrain", "rgate", "rjund", "rjuns", "rsource", "rwell")
 
@@ -445,6 +545,7 @@ def main(argv):
         "floor_loop": lambda: floor_loop(folder),
         "idle": lambda: idle(folder, environment("SIGNOFF_VDD"), environment("SIGNOFF_VDIG")),
         "stress": lambda: stress(folder),
+        "pd": lambda: pd(folder),
         "noise": lambda: noise(folder),
     }
     try:

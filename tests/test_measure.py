@@ -1,6 +1,7 @@
 """Tests of the bench measurements against signals with known answers."""
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -451,3 +452,138 @@ def test_stress_fails_on_a_short_run_or_no_wake(tmp_path):
     stress_run(tmp_path, ready_by=0.3e-3)
     with pytest.raises(measure.MeasureError):
         measure.stress(str(tmp_path))
+
+
+# power-down current
+PD_EN = 2.5e-3
+PD_FLOOR_EN = 2.5225e-3
+PD_READY = 2.6432e-3
+PD_HANDOVER = 2.6605e-3
+PD_SLEEP = 3.3205e-3
+
+
+def pd_run(tmp_path, cold_ua=0.2, wake_ua=0.5, excess_ua=5.0, tau=0.3e-3, cold_tau=0.0, stop=8.5e-3,
+           window=2e-3, handover=PD_HANDOVER, awake_ma=1.3, ready=PD_READY, short=False):
+    # Cold, the driver sits at cold_ua, or settles onto it with cold_tau. It draws awake_ma
+    # while EN is high, then settles from excess_ua above wake_ua with tau.
+    t = np.concatenate((np.linspace(0, 2e-3, 1001)[:-1], np.linspace(2e-3, 3.5e-3, 15001)[:-1],
+                        np.linspace(3.5e-3, stop, 4000)))
+    if cold_tau:
+        cold = cold_ua * 1e-6 * (1 + np.exp(-t / cold_tau))
+    else:
+        cold = np.where(t >= 20e-6, cold_ua * 1e-6, 1e-3)
+    awake = (t >= PD_EN) & (t < PD_SLEEP)
+    after = (wake_ua + excess_ua * np.exp(-(t - PD_SLEEP) / tau)) * 1e-6
+    supply = np.where(t < PD_EN, cold, np.where(awake, awake_ma * 1e-3, after))
+    high = lambda first: np.where((t >= first) & (t < PD_SLEEP), 1.2, 0.0)
+    columns = [-0.8 * supply, -0.2 * supply, high(PD_EN), high(handover), high(ready), high(ready - 3e-6),
+               np.full_like(t, 0.9), np.full_like(t, 0.9)]
+    rows = len(t) - 100 if short else len(t)
+    write_table(tmp_path / "pd.txt", t[:rows], [c[:rows] for c in columns])
+    (tmp_path / "pd.params").write_text(
+        f"vdig 1.2 ten {PD_EN:g} tfloor {PD_FLOOR_EN:g} ready_filter 16 thandover {handover:g} "
+        f"tsleep {PD_SLEEP:g} tstop {stop:g} twindow {window:g}\n")
+
+
+def pd_figures(tmp_path, capsys):
+    measure.pd(str(tmp_path))
+    return {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_pd_known_currents(tmp_path, capsys):
+    # 5 uA above 0.5 uA decays with 0.3 ms, long before the final 2 ms
+    pd_run(tmp_path)
+    figures = pd_figures(tmp_path, capsys)
+    assert figures["idd_cold_ua"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["idd_wake_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["idd_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["idd_awake_ma"] == pytest.approx(1.3, rel=1e-3)
+    assert figures["ready_us"] == pytest.approx(143.2, abs=0.1)
+
+
+def test_pd_picks_worse_in_both_orders(tmp_path, capsys):
+    pd_run(tmp_path, cold_ua=0.7, wake_ua=0.3)
+    assert pd_figures(tmp_path, capsys)["idd_ua"] == pytest.approx(0.7, rel=1e-3)
+    pd_run(tmp_path, cold_ua=0.3, wake_ua=0.7)
+    assert pd_figures(tmp_path, capsys)["idd_ua"] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_pd_handover_follows_the_sequencer():
+    # the later flag up at 163.2 us: first clock 163.5 us, then 17 more
+    t = np.linspace(0, 400e-6, 40001)
+    late = np.where(t >= 163.2e-6, 1.2, 0.0)
+    earlier = np.where(t >= 120e-6, 1.2, 0.0)
+    assert measure.sequencer_handover(t, late, earlier, 52.5e-6, 0.6, 16)[1] == pytest.approx(180.5e-6)
+    assert measure.sequencer_handover(t, earlier, late, 52.5e-6, 0.6, 16)[1] == pytest.approx(180.5e-6)
+    assert measure.sequencer_handover(t, earlier, late, 52.5e-6, 0.6, 8)[1] == pytest.approx(172.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.sequencer_handover(t, np.where(t >= 40e-6, 1.2, 0.0), late, 52.5e-6, 0.6, 16)
+
+
+def test_pd_fails_while_still_moving(tmp_path):
+    # with a 10 ms time constant the current still falls, or still climbs, at the end
+    pd_run(tmp_path, tau=10e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.pd(str(tmp_path))
+    pd_run(tmp_path, excess_ua=-0.4, tau=10e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.pd(str(tmp_path))
+    pd_run(tmp_path, cold_tau=3e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.pd(str(tmp_path))
+    pd_run(tmp_path, excess_ua=-0.4, tau=0.3e-3)
+    measure.pd(str(tmp_path))
+
+
+def test_pd_fails_on_a_wake_unlike_the_sequencer(tmp_path):
+    pd_run(tmp_path, handover=PD_HANDOVER - 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.pd(str(tmp_path))
+    pd_run(tmp_path, awake_ma=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.pd(str(tmp_path))
+    pd_run(tmp_path, ready=PD_SLEEP)
+    with pytest.raises(measure.MeasureError):
+        measure.pd(str(tmp_path))
+
+
+def test_pd_fails_on_missing_short_or_garbled_input(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.pd(str(tmp_path))
+    pd_run(tmp_path, short=True)
+    with pytest.raises(measure.MeasureError):
+        measure.pd(str(tmp_path))
+    pd_run(tmp_path)
+    (tmp_path / "pd.params").write_text("vdig 1.2 ten 2.5e-3 tfloor 2.5225e-3 tstop 8.5e-3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.pd(str(tmp_path))
+    pd_run(tmp_path, window=2.45e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.pd(str(tmp_path))
+    pd_run(tmp_path, stop=5e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.pd(str(tmp_path))
+    pd_run(tmp_path)
+    lines = (tmp_path / "pd.txt").read_text().splitlines()
+    (tmp_path / "pd.txt").write_text("\n".join(" ".join(line.split()[:14]) for line in lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.pd(str(tmp_path))
+    pd_run(tmp_path)
+    (tmp_path / "pd.txt").write_text("0 1e-6 0 1e-6\nnan\n")
+    with pytest.raises(measure.MeasureError):
+        measure.pd(str(tmp_path))
+    assert measure.main(["measure.py", "pd", str(tmp_path)]) == 1
+
+
+def test_pd_bench_counts_as_the_sequencer():
+    # the bench's clock counts must be the sequencer's own
+    root = os.path.join(os.path.dirname(__file__), "..")
+    rtl = open(os.path.join(root, "rtl", "sequencer.sv")).read()
+    deck = open(os.path.join(root, "benches", "pd.sp")).read()
+    for rtl_name, deck_name in (("FLOOR_DELAY", "floor_delay"), ("READY_FILTER", "ready_filter"),
+                                ("HANDOVER_TIME", "handover_time"), ("CLAMP_RELEASE", "clamp_release"),
+                                ("FADE", "fade")):
+        rtl_value = re.search(rf"localparam int unsigned {rtl_name}\s*=\s*(\d+);", rtl)
+        deck_value = re.search(rf"\b{deck_name}=(\d+)\b", deck)
+        assert rtl_value and deck_value, rtl_name
+        assert int(rtl_value.group(1)) == int(deck_value.group(1)), rtl_name
