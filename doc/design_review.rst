@@ -155,7 +155,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R24
      - After a wake and sleep at slow, the supply current climbs to 2 µA within 4.4 ms. The pd bench starts only cold.
      - serious
-     - The pd bench powers the driver up cold, wakes it with EN and the sequencer's outputs at the sequencer's own counts, drops them together and runs 8 ms on. Its figure is the worse of the cold current and the current after the sleep, each over a final millisecond in which it must hold still. At the fast corner it reads 0.0375 µA cold and 0.0374 µA after the wake, with no climb. The slow run stops on a time step 0.7 ms after EN falls, as the hold ramp's detector trips, so the climb at slow is neither reproduced nor ruled out.
+     - The pd bench powers the driver up cold, wakes it with EN and the sequencer's outputs at the sequencer's own counts, drops them together and runs 8 ms on. Its figure is the worse of the cold current and the current after the sleep, each over a final millisecond in which it must hold still. It reads 0.0375 µA cold and 0.0374 µA after the wake at the fast corner, and 0.00058 and 0.00042 µA at tt, with no climb. The slow run stops on a time step 0.7 ms after EN falls, as the hold ramp's detector trips, so the climb at slow is neither reproduced nor ruled out.
      - pd bench (CI, fast); the slow case listed as pending
    * - R25
      - The 9.4 ms stress run took 20 CPU minutes a corner and timed out at slow.

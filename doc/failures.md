@@ -132,4 +132,4 @@ With floor_p and floor_n taken from their extraction in the driver's configurati
 In the pd bench's wake and sleep at the fast corner, the run stopped with 'timestep too small' as soon as the output of one of the power-down ramps' detectors began to move: the clamp detector 326 µs after EN fell, or the hold or floor detector in other runs. It stopped so with second-order Gear at maximum steps of 0.5, 1, 2 and 5 µs, with trapezoidal integration, with 10 fF on every node and with 10 pF on HPCS, and the node named in the message changed from run to run (refd, hpcs, iref). The bias cell alone, driven with the same timing, ran through its power-down. With backward Euler (maxord=1) the fast and tt runs complete, so the pd deck sets it. The slow run still stops 0.7 ms after EN falls, as the hold ramp passes 0.65 V and its detector trips, which is the trip that stopped the slow whole run before its sense line became 1 Ω. The detectors are inverters with a weak PMOS on a slow ramp, and they are the suspects. This is listed as open.
 
 ## Power-down current after a wake
-The pd bench once powered up cold with EN low only. It now also wakes the driver with EN and the sequencer's outputs at the sequencer's own counts, drops them together as the sequencer's reset does, and runs 8 ms on. At the fast corner the current after the wake settles to the cold figure, 0.0374 µA against 0.0375 µA, with no climb. The climb to 2 µA after a sleep at the slow corner has not been reproduced, because the slow run stops on the detector trip above.
+The pd bench once powered up cold with EN low only. It now also wakes the driver with EN and the sequencer's outputs at the sequencer's own counts, drops them together as the sequencer's reset does, and runs 8 ms on. At the fast corner the current after the wake settles to the cold figure, 0.0374 µA against 0.0375 µA, and at tt it reads 0.00042 µA against 0.00058 µA, with no climb at either. The climb to 2 µA after a sleep at the slow corner has not been reproduced, because the slow run stops on the detector trip above.
