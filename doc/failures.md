@@ -130,6 +130,7 @@ With floor_p and floor_n taken from their extraction in the driver's configurati
 
 ## Idle floor loop sharing the standing current
 The PMOS floor loop read 34.8 dB of loop gain at the idle point at the fast corner and 36.0 dB at ff, 85 °C, 1.7 V with bcs passives (floor_loop bench), against 74 dB for the same loop carrying 2 mA. At the idle point the idle-side amplifier's compare node is only about 0.11 V from balance, well inside its degenerated pair's range, so the pair fed its clamp only 40 to 90 nA. The clamp follower then sat far below its replica's current, and the idle pull device carried 1.2 to 1.4 µA instead of the replica's 0.3 µA, with real transconductance. That loop opposed the acting one through the main loop, which holds the difference of the two device currents. With the idle NMOS loop's pull-up gate frozen at its operating point, the PMOS loop read 65.2 dB at the fast corner (design deck). The clamp reference is now 0.2 µA, and the idle gains read 57.4, 58.8 and 50.9 dB (PMOS) and 54.7, 56.8 and 51.7 dB (NMOS) at tt, slow and fast. The thd bench reads −71.9 and −71.6 dB at 1 Vpp at tt and slow, against −74.4 and −72.3 dB before. A deeper clamp costs THD, because the idle device then hands over the whole leg skew within about a microsecond at each crossing. With a 0.03 µA clamp the idle gains exceeded 64 dB at every corner tried, but the thd bench read −68.4 dB at tt (−70.9 dB with the skew at 15 %), and a 0.1 µA clamp gave −69.8 dB at tt. A 15 % skew with the old clamp cut the idle gain at fast to 14 dB, because the idle device then took half of the skew.
+
 ## Power-down detectors stopping the solver
 In the pd bench's wake and sleep at the fast corner, the run stopped with 'timestep too small' as soon as the output of one of the power-down ramps' detectors began to move: the clamp detector 326 µs after EN fell, or the hold or floor detector in other runs. It stopped so with second-order Gear at maximum steps of 0.5, 1, 2 and 5 µs, with trapezoidal integration, with 10 fF on every node and with 10 pF on HPCS, and the node named in the message changed from run to run (refd, hpcs, iref). The bias cell alone, driven with the same timing, ran through its power-down. With backward Euler (maxord=1) the fast and tt runs complete, so the pd deck sets it. The slow run still stops 0.7 ms after EN falls, as the hold ramp passes 0.65 V and its detector trips, which is the trip that stopped the slow whole run before its sense line became 1 Ω. The detectors are inverters with a weak PMOS on a slow ramp, and they are the suspects. This is listed as open.
 
