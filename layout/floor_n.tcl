@@ -3,6 +3,10 @@
 set top floor_n
 set ports {VDD VSS gn ns vcb idown ibias ready hold}
 
+# comparator and logic nets, shielded from the amplifier's nodes
+set switching {c ql r1b ready hold}
+set shield_net VSS
+
 # Lower row: NMOS and resistors, with the degeneration pair under the input pair
 set lower {
     mos sg13_hv_nmos 5 2 2 {nb nb VSS VSS}

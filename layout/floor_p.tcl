@@ -3,6 +3,10 @@
 set top floor_p
 set ports {VDD VSS gp ps vcb idown ibias ready holdb}
 
+# comparator and logic nets, shielded from the amplifier's nodes
+set switching {c ql ready holdb}
+set shield_net VSS
+
 # Lower row: NMOS and resistors. The input pair and its resistors sit together,
 # and the pair is interleaved as dummy, v, r, r, v, dummy.
 set lower {

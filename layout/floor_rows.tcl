@@ -3,7 +3,12 @@
 # Devices sit in two rows, each with its own guard ring, and face a channel between
 # them that holds one Metal3 track for each net. The lower row reaches its tracks on
 # Metal2, the upper row on Metal4, so the two never meet. The cell script sets top,
-# lower, upper and ports, then sources this file.
+# lower, upper, ports, switching and shield_net, then sources this file.
+
+# A switching net gets a shield track on each side, tied to shield_net. Without them
+# the ready comparator's output coupled back into its own input through the channel,
+# and the extracted amplifier oscillated at about 6 MHz as the floor ramp crossed the
+# ready threshold.
 
 set track_pitch 0.6
 set track_margin 1.5
@@ -250,25 +255,61 @@ proc mim {size top_net bottom_net} {
     set ::cursor [expr {$xc + $x2 + $::gap}]
 }
 
-# Draw a channel track for each net and drop every pin onto its own
-proc channel {bottom top_edge} {
+# Order the tracks by their pins' mean x, with a shield on each side of a switching net
+proc track_order {} {
     foreach entry $::pins {
         lassign $entry net x
-        dict lappend xs $net $x
+        dict lappend ::xs $net $x
     }
-    set nets [lsort -real -index 1 [lmap net [dict keys $xs] {
+    set nets [lsort -real -index 1 [lmap net [dict keys $::xs] {
         set sum 0
-        foreach x [dict get $xs $net] { set sum [expr {$sum + $x}] }
-        list $net [expr {$sum / [llength [dict get $xs $net]]}]
+        foreach x [dict get $::xs $net] { set sum [expr {$sum + $x}] }
+        list $net [expr {$sum / [llength [dict get $::xs $net]]}]
     }]]
-    set y [expr {$bottom + $::track_margin}]
+    set order {}
     foreach entry $nets {
         set net [lindex $entry 0]
-        set x1 [expr {[tcl::mathfunc::min {*}[dict get $xs $net]] - 0.15}]
-        set x2 [expr {max([tcl::mathfunc::max {*}[dict get $xs $net]], $x1 + 2.0) + 0.15}]
+        set switching [expr {$net in $::switching}]
+        if {$switching && [lindex $order end] ne "shield"} { lappend order shield }
+        lappend order $net
+        if {$switching} { lappend order shield }
+    }
+    return $order
+}
+
+# Draw a channel track for each net and drop every pin onto its own
+proc channel {bottom top_edge} {
+    set order [track_order]
+    set all [concat {*}[dict values $::xs]]
+    set strap [expr {[tcl::mathfunc::min {*}$all] - 1.5}]
+    set right [expr {[tcl::mathfunc::max {*}$all] + 0.15}]
+    set y [expr {$bottom + $::track_margin}]
+    set ties {}
+    foreach net $order {
+        if {$net eq "shield"} {
+            rect m3 [expr {$strap - 0.15}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+            lappend ties $y
+            set y [expr {$y + $::track_pitch}]
+            continue
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}[dict get $::xs $net]] - 0.15}]
+        set x2 [expr {max([tcl::mathfunc::max {*}[dict get $::xs $net]], $x1 + 2.0) + 0.15}]
+        if {$net eq $::shield_net} {
+            set x1 [expr {$strap - 0.15}]
+            lappend ties $y
+        }
         rect m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
         set ::track($net) [list $x1 $y]
         set y [expr {$y + $::track_pitch}]
+    }
+
+    # Tie the shields to their net with one Metal2 strap left of every pin
+    if {[llength $ties] > 1} {
+        rect m2 [expr {$strap - 0.1}] [expr {[tcl::mathfunc::min {*}$ties] - 0.15}] \
+            [expr {$strap + 0.1}] [expr {[tcl::mathfunc::max {*}$ties] + 0.15}]
+        foreach y $ties {
+            rect via2 [expr {$strap - 0.1}] [expr {$y - 0.1}] [expr {$strap + 0.1}] [expr {$y + 0.1}]
+        }
     }
     foreach entry $::pins {
         lassign $entry net x from side layer
@@ -315,7 +356,8 @@ set dry 1
 set pins {}
 row 0.0 1 $lower_gap $lower
 row 0.0 -1 $upper_gap $upper
-set count [llength [lsort -unique [lmap entry $pins {lindex $entry 0}]]]
+set count [llength [track_order]]
+set xs {}
 set channel_top [expr {($count - 1) * $track_pitch + 2 * $track_margin}]
 
 # Draw both rows

@@ -128,6 +128,9 @@ With the hand-over built, the whole bench at the slow corner stopped 1.22 ms aft
 ## Drawn floor amplifiers too slow for the clocked benches
 With floor_p and floor_n taken from their extraction in the driver's configuration, the whole bench at slow and the stress bench at states 1 and 3 used over 35 CPU minutes each and were still running, where the same benches with the schematic floor amplifiers took about 15. The short benches (floor_loop, idle, thd) ran on the extraction with margins 2 to 4° lower and the same standing current. The driver's configuration now takes the floor amplifiers from their schematics, and the case is listed as pending.
 
+## Extracted floor_p oscillating at its ready threshold
+The slowness above was a real oscillation. In a wake deck at the slow corner (sequencer outputs as PWL sources, extracted floor amplifiers), floor_p's ready comparator and its amplifier oscillated at about 6 MHz from 220 µs on, as the floor ramp crossed the ready threshold: READY_P swung between the rails, the compare node vs between 0.73 and 1.27 V and gp by 60 mV peak to peak. Each cycle cost the solver dozens of steps. The comparator's output c ran in the channel beside fr (27 fF), the node that sets the cascode gate vfg of the compare node, so c fed back positively onto its own input. The comparator mirror ql sat beside the amplifier's output o (23 fF) and mirror na (15 fF). Deleting the extracted coupling capacitors of floor_p alone, or only those of the comparator nets, restored the schematic's run time (design deck, slow, 400 µs: 74 to 78 s against over 270 s for 250 µs). The channel now puts a VSS shield track on each side of every comparator and logic net, which leaves no coupling over 4.5 fF between them and the amplifier's nodes, and the extracted floor amplifiers run the whole wake and power-down at the slow corner with as many time points as their schematics and no oscillation.
+
 ## Idle floor loop sharing the standing current
 The PMOS floor loop read 34.8 dB of loop gain at the idle point at the fast corner and 36.0 dB at ff, 85 °C, 1.7 V with bcs passives (floor_loop bench), against 74 dB for the same loop carrying 2 mA. At the idle point the idle-side amplifier's compare node is only about 0.11 V from balance, well inside its degenerated pair's range, so the pair fed its clamp only 40 to 90 nA. The clamp follower then sat far below its replica's current, and the idle pull device carried 1.2 to 1.4 µA instead of the replica's 0.3 µA, with real transconductance. That loop opposed the acting one through the main loop, which holds the difference of the two device currents. With the idle NMOS loop's pull-up gate frozen at its operating point, the PMOS loop read 65.2 dB at the fast corner (design deck). The clamp reference is now 0.2 µA, and the idle gains read 57.4, 58.8 and 50.9 dB (PMOS) and 54.7, 56.8 and 51.7 dB (NMOS) at tt, slow and fast. The thd bench reads −71.9 and −71.6 dB at 1 Vpp at tt and slow, against −74.4 and −72.3 dB before. A deeper clamp costs THD, because the idle device then hands over the whole leg skew within about a microsecond at each crossing. With a 0.03 µA clamp the idle gains exceeded 64 dB at every corner tried, but the thd bench read −68.4 dB at tt (−70.9 dB with the skew at 15 %), and a 0.1 µA clamp gave −69.8 dB at tt. A 15 % skew with the old clamp cut the idle gain at fast to 14 dB, because the idle device then took half of the skew.
 
