@@ -136,3 +136,21 @@ In the pd bench's wake and sleep at the fast corner, the run stopped with 'times
 
 ## Power-down current after a wake
 The pd bench once powered up cold with EN low only. It now also wakes the driver with EN and the sequencer's outputs at the sequencer's own counts, drops them together as the sequencer's reset does, and runs 8 ms on. At the fast corner the current after the wake settles to the cold figure, 0.0374 µA against 0.0375 µA, and at tt it reads 0.00042 µA against 0.00058 µA, with no climb at either. The climb to 2 µA after a sleep at the slow corner has not been reproduced, because the slow run stops on the detector trip above.
+
+## Detector trips in the power-down, partly mended (open)
+Design decks of the pd bench's wake and sleep, with the cold wait cut to 1.3 ms, 2 ms of power-down and no maxord, placed every stop at a detector edge. At the fast corner the run stopped 250 µs after EN fell, as the mute detector (moff) fell and the clamp ramp's NOR began to rise, and at the slow corner 475 µs after EN fell at the start of the same edge. With 100 Newton iterations a step it stopped at the same instant. With every node saved, no node left the rails and nothing moved in the signal path, and the last accepted step was the full 2 µs, because the detector nodes carry too little charge for the step control to see the edge coming. The node named in the message is only the first one in the node list that fails the Newton test, so it does not locate the fault.
+
+Three faults were found in the detectors. The mute replica's high level is vcb, within 0.1 V of the moff NAND's threshold at the fast corner, so moff took about 50 µs to fall and ended at 0.18 V instead of a rail. Each ramp gate's NOR (ngoc, ngoh, ngof, bias_off, hold) has its request input next to the output and the detector input at VDD, so the series node floats while the request is low and the detector switches the gate through it. No detector has hysteresis, so each edge is as slow as its ramp allows.
+
+These design decks were run, each changing the bias cell alone:
+
+| Change | fast | slow |
+|---|---|---|
+| none | stops 250 µs after EN, mute edge | stops 475 µs, mute edge |
+| hysteresis (a 0.5/4 µm PMOS from VDD to cl1, hl1 and fl1, gated by the second inverter, and an NMOS on moff gated by ngoc) | stops 324 µs, clamp edge | stops 475 µs, mute edge |
+| NOR inputs swapped, request at VDD | stops 326 µs, clamp edge | stops 561 µs, clamp edge |
+| hysteresis and 0.15 pF on cl1, hl1 and fl1 | stops 446 µs, hold edge | |
+| all three | stops 446 µs, hold edge | runs through, 0.0011 µA 2 ms after EN |
+| all three, 1.35 pF on hl1 | runs through, 0.038 µA 2 ms after EN | not run |
+
+The unchanged circuit at tt stopped 430 µs after EN fell, at the clamp edge. With all three changes the tt deck stopped 2.5 µs after EN rose, at the bias step of the wake, which the unchanged circuit passes. The changes are therefore not in the schematic yet. The pd deck keeps backward Euler, and the case stays listed as pending.
