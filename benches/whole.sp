@@ -11,6 +11,7 @@
 .csparam tsleep={tsleep}
 .csparam freq={freq}
 .csparam tstop={tstop}
+.csparam sleep_delay={sleep_delay}
 
 * supplies ramp up with EN low
 vdd VDD 0 pwl(0 0 10u {vdd})
@@ -49,7 +50,7 @@ tran 0.5u $&tstop 0 1u uic
 let imp = i(vmp) - i(vps)
 let imn = i(vmn) - i(vns)
 wrdata whole.txt v(OUT) v(IN) v(HPCS) v(EN) v(READY) v(unclamp) v(ready_p) v(ready_n) i(vdd) imp imn
-echo "ten $&ten ttone $&ttone tsleep $&tsleep freq $&freq" > whole.params
+echo "ten $&ten ttone $&ttone tsleep $&tsleep freq $&freq sleep_delay $&sleep_delay" > whole.params
 .endc
 
 .end
