@@ -25,10 +25,10 @@ skew-run: netlists
 	  done; \
 	done; exit $$failed
 
-# Run the whole bench on five mismatch samples at the typical corner.
+# Run the whole bench on five mismatch samples at the typical corner, two at a time.
 pop-mismatch: all
 	@mkdir -p $(RUNS_DIR)
-	signoff sim signoff/pocalm.toml whole --corner tt --samples 5 --out $(RUNS_DIR)/pop_mismatch > $(RUNS_DIR)/pop_mismatch.txt 2>&1; \
+	signoff sim signoff/pocalm.toml whole --corner tt --samples 5 -j 2 --out $(RUNS_DIR)/pop_mismatch > $(RUNS_DIR)/pop_mismatch.txt 2>&1; \
 	  status=$$?; cat $(RUNS_DIR)/pop_mismatch.txt; exit $$status
 
 # Run the whole bench with a 0.5 mV offset in series with stage1's non-inverting
