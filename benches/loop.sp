@@ -4,6 +4,9 @@
 .include $ROOT/benches/lib/sources.spice
 .include $ROOT/benches/lib/fixture.spice
 
+* shunt for the awake operating point, at most 1.9 nA from each node
+.option rshunt=1e9
+
 * The operating points also need looser tolerances.
 .option abstol=1e-10 vntol=1e-5
 

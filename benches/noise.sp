@@ -4,6 +4,9 @@
 .include $ROOT/benches/lib/sources.spice
 .include $ROOT/benches/lib/fixture.spice
 
+* shunt for the awake operating point, at most 1.9 nA from each node
+.option rshunt=1e9
+
 vin in1 cm dc 0 ac 1
 rin in1 IN 10
 

@@ -3,6 +3,9 @@
 .include $ROOT/spice/pocalm_analog.spice
 .include $ROOT/benches/lib/sources.spice
 .include $ROOT/benches/lib/fixture.spice
+
+* shunt for the awake operating point, at most 1.9 nA from each node
+.option rshunt=1e9
 .include $ROOT/benches/lib/meters.spice
 
 .param vpp=1 freq=1093.75

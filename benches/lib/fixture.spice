@@ -18,8 +18,8 @@ xcrp ready_p_d 0 cparasitic C=5f
 xcrn ready_n_d 0 cparasitic C=5f
 
 * The awake operating point converges only with the level shifter latches hinted and a
-* 1 Gohm shunt on every node, which draws at most 1.9 nA from each node.
-.option rshunt=1e9
+* 1 Gohm shunt on every node. ngspice applies every .option line whatever the .if
+* around it, so each bench sets the shunt itself (.option rshunt=1e9).
 .nodeset v(xdut.xlu_en.q)={vdd} v(xdut.xlu_en.qbar)=0 v(xdut.xlu_bias.q)={vdd} v(xdut.xlu_bias.qbar)=0
 + v(xdut.xlu_floor.q)={vdd} v(xdut.xlu_floor.qbar)=0 v(xdut.xlu_handover.q)={vdd} v(xdut.xlu_handover.qbar)=0
 + v(xdut.xlu_unclamp.q)={vdd} v(xdut.xlu_unclamp.qbar)=0
