@@ -15,7 +15,19 @@
 .param ttones=50u tstep={ttones + 3*period + 200u}
 .param tstop={state == 1 ? tpeak + 700u : state == 2 ? tstep + 500u : twake + 500u}
 .param treadyby={state == 2 ? 0 : state == 1 ? ttone : tsleep}
+
+* ngspice evaluates the OSDI devices at the last Newton iterate, not at a predicted
+* point, so after a rejected step Newton restarts from the rejected solution. At the
+* slow corner that start lies across floor_p's fold cut-off at the output crossing,
+* and the 0.5 us step stopped state 2 there. Its 0.1 us step keeps the start close.
+.param tmax={state == 2 ? 0.1u : 0.5u}
+
+* State 2 starts from the awake point, which needs the fixture's 1 Gohm node shunt.
+* ngspice applies every .option line whatever the .if around it, so the shunt is
+* set by state, and 1e30 ohm leaves states 1 and 3 unshunted.
+.option rshunt={state == 2 ? 1e9 : 1e30}
 .csparam state={state}
+.csparam tmax={tmax}
 .csparam tstop={tstop}
 .csparam treadyby={treadyby}
 .csparam vdig={vdig}
@@ -87,7 +99,7 @@ if $&state = 2
 else
   save v(xdut.xanalog.vcb) v(xdut.xanalog.inn) v(xdut.xanalog.xs1.fa) v(xdut.xanalog.xs1.fb) v(xdut.xanalog.xs1.tail) v(OUT) i(vdd) v(READY)
 end
-tran 1u $&tstop 0 0.5u
+tran 1u $&tstop 0 $&tmax
 if $&state = 2
   wrdata stress.txt v(xdut.vcb) v(xdut.inn) v(xdut.xs1.fa) v(xdut.xs1.fb) v(xdut.xs1.tail) v(OUT) i(vdd) v(READY)
 else
