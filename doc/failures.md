@@ -53,8 +53,8 @@ With a 2.6 kΩ nulling resistor on Cm1 the margin with 16 Ω ∥ 100 pF was 52.8
 ## Step at the release of the output-gate parks (open)
 When the parks release at floor_en, gp falls by about 0.7 V within a microsecond and MP conducts briefly, which moves OUT by 44 mV in 20 µs at tt (whole bench). The cause is not settled. One suspect is stage2's gp leg, whose source sits in triode during the hold while its sink draws 17 µA through the park. Slowing the release with a 2 µs RC on the park gates halved the step in a trial run but did not bring it under 10 mV, and releasing the floor amplifiers without their Miller-node parks left gp at 0.7 V. This is listed as open.
 
-## Input pair stress at the slow corner (open)
-During the 2 Vpp tone of the stress bench at ss, −20 °C, the folding node fa falls to 0.19 V while the tail sits at 1.43 V, so fa to tail reaches 1.241 V against 1.2 V. The catch devices do not hold fa at 0.3 V at this corner. This is listed as open.
+## Input pair stress at the slow corner
+During the 2 Vpp tone of the stress bench at ss, −20 °C, the folding node fa fell to 0.19 V while the tail sat at 1.43 V, so fa to tail reached 1.241 V against 1.2 V. The catch devices did not hold fa at 0.3 V at this corner. On the present circuit the worst pair voltage at the slow corner is 1.124 V, fb to tail 3 µs after EN rises in state 1, and 1.081 V in state 2, fb to tail as the negative step overload is released (stress bench, slow).
 
 ## Stress bench sensitive to element order at the slow corner
 Moving the bench common and reference sources ahead of the supplies in the stress deck, with no change to any element, made the slow run stop with 'timestep too small' at 8.06 ms (CI run of that commit). With the sources back after the supplies the run completes and reads 1.241 V. The stress, whole and pd decks keep that order, and the slow stress run stays fragile.
@@ -116,11 +116,11 @@ The generator's guard ring left 0.22 µm of implant beside a thick-oxide gate wh
 ## MIM array joined by column only
 A 2×2 array of cap_cmim units was joined only within each column, so the first LVS found two capacitor groups. Both plates now have tabs in each column.
 
-## Stress run stopped on a time step at the slow corner, state 2 (open)
-The slow run at state 2 stopped at 2.68 ms with 'timestep too small', naming hpcs. The waveforms show nothing fast there, and HPCS stays within ±10 µV. At the stop the only devices whose drain and source swap are the off fb sleep switches, as fb falls through inn out of the 2 Vpp overload. Tying fa and fb to tail let that run finish but stopped tt state 1 in the VDD ramp, where the five level-shifter latches resolve together, so that wiring was not kept. Raising the Newton iteration limit did not help. The failure moves with small changes to the deck and hinges on the 8000/2 µm buffer input device's gate behind the bench's 100 Ω jack resistance. The driver's configuration now gives every node 1 fF, which let the slow wake deck run through its power-down.
+## Stress run stopped on a time step at the slow corner, state 2
+The slow run at state 2 stopped with 'timestep too small' naming hpcs, first at 2.68 ms and later at 0.51 ms, and the stop moved or vanished with small changes to the deck such as the order of its elements. Tying fa and fb to the tail, raising the Newton iteration limit and 1 fF on every node did not remove it. The 0.51 ms stop was traced with an ngspice 45 build that prints every Newton iterate at the failing step. At the first upward output crossing of the 1.2 Vpp tone, MP takes the load, floor_p's fold device cuts off and the fold node sd slews from 0.56 V to 1.6 V in 0.5 µs. A 0.5 µs step across that cut-off converged but was rejected for truncation error. ngspice evaluates OSDI devices at the last Newton iterate rather than at a predicted point, so the retry started from the rejected solution on the far side of the cut-off, Newton diverged to NaN within a few iterations, and every smaller step then started from those values until the step reached its minimum. The node named in the message is stale, because a NaN iterate returns from the convergence test without setting it, and hpcs is only the lowest-numbered node of the last ordinary failure. No device or node of the driver misbehaves at the stop, and the same build, restoring the last accepted solution before each retry, ran the unchanged deck to the end with 1.081 V. State 2 now runs with a 0.1 µs step limit, which keeps each retry's start near the solution, and completes at every corner. A smaller step only adds points to the waveform, so it cannot lower the measured pair voltage.
 
 ## Fixture shunt in every stress state
-ngspice reads every .option line before it evaluates .if, so the fixture's 1 GΩ node shunt, included for state 2 alone, also applies to states 1 and 3 of the stress bench. It adds about 4.5 µA of shunt current after sleep there, which the stress bench does not measure, and it sets floating nodes of the bias logic at 0 V. A pd bench started from the awake fixture point stopped on a time step when those nodes went below VSS as EN fell, so the power-down current after a wake is not yet measured.
+ngspice reads every .option line before it evaluates .if, so the fixture's 1 GΩ node shunt, included for state 2 alone, also applied to states 1 and 3 of the stress bench. It added about 4.5 µA of shunt current after sleep there, which the stress bench does not measure, and it set floating nodes of the bias logic at 0 V. A pd bench started from the awake fixture point stopped on a time step when those nodes went below VSS as EN fell, so the power-down current after a wake is not yet measured. The fixture no longer sets the shunt. Each bench that starts from the awake point sets .option rshunt=1e9 itself, and the stress bench sets it from its state parameter, 1 GΩ in state 2 and 1e30 Ω, no shunt in effect, in states 1 and 3.
 
 ## Slow whole run stopped in the power-down
 With the hand-over built, the whole bench at the slow corner stopped 1.22 ms after EN fell with 'timestep too small', as the holds-full detector switched on the falling hold ramp (whole bench, slow, nodes saved). A 20 fF load on the detector's nodes moved the stop to 1.36 ms, and a 2 pF pad capacitance on HPCS did not move it. With HPCS sensed through 1 Ω instead of 100 Ω the run completed, with a 5.7 mV wake step, a 4.3 mV power-down step and 0.009 µA from VDD 1.5 ms after EN fell. A sense line to a jack contact has about 1 Ω, so the benches now use that, and the 100 Ω value is not kept as a case because it failed only in the solver. The same stops at HPCS were seen in the slow stress run at state 2, which completes with 1 fF on every node.

@@ -107,3 +107,15 @@ The wake step misses the 10 mV limit in every sample. It comes from the release 
 ## Pop with a stage1 offset, and EN falling at a 20 Hz peak
 
 `make pop-offset-3sigma` runs the whole bench at tt with 0.5 mV in series with stage1's non-inverting input, each sign in turn, and `make pop-en-fall-20hz` runs it with a 20 Hz, 1 Vpp tone and EN falling at its first peak. Neither has yet run to completion on the circuit with the hand-over step. The first runs of the offset cases were stopped after 33 CPU minutes to free the cores for CI. A wake design deck with 3 mV in series with stage1's input, six times the offset above, gave a largest hand-over step of 1.9 mV for +3 mV and 1.7 mV for −3 mV at tt, and both cases stay listed in `signoff/pending` until these targets have run.
+
+## Input pair stress by state
+
+`signoff sim signoff/pocalm.toml stress --corner C --samples 0 --at state=S` ran the stress bench once for each state at each corner, on the circuits of commit d4d4183. Every run completed and every figure is within the 1.2 V limit. The table gives the largest voltage across any terminal pair of the sg13_lv input pair, the pair and the time.
+
+| State | tt (V) | slow (V) | fast (V) |
+|---|---|---|---|
+| 1 | 0.961, fa to tail at 0.124 ms | 1.124, fb to tail at 0.123 ms | 0.854, fa to tail at 0.124 ms |
+| 2 | 0.977, fa to tail at 2.652 ms | 1.081, fb to tail at 3.194 ms | 0.877, fa to tail at 2.618 ms |
+| 3 | 0.961, fa to tail at 0.124 ms | 1.124, fb to tail at 0.123 ms | 0.854, fa to tail at 0.124 ms |
+
+States 1 and 3 share the VDD ramp and the clocked wake, and their worst point is the same, 3 to 4 µs after EN rises, when the tail reaches 1.36 V (tt) to 1.48 V (slow) while one folding node is still near 0.4 V. After 1 ms, through the tone, the reset at the tone peak, EN low and EN high with CLK stopped, the pair stays within 0.79 V at tt and 0.88 V at slow. In state 2 the worst point at tt and fast is the positive output peak of the 2 Vpp tone, where OUT clips at 1.65 V (tt) and 1.74 V (fast) and fa falls to 0.37 V. At the slow corner it is the end of the negative step overload. IN steps back up by 0.8 V faster than OUT can follow from 1.54 V, so inn rises to 1.2 V, and fb falls to 0.40 V under a 1.48 V tail.
