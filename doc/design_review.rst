@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - EN falling during a 20 Hz, 1 Vpp peak moves OUT by 0.5 V within 400 µs.
      - serious
      - Not fixed yet. The shunt fades back on over about 150 µs, then the clamp closes and the floor ramp starts, so the order holds but the fade is shorter than 2 ms.
-     - whole bench (CI) for the fade at rest. The EN fall at a 20 Hz peak is not built yet and is listed as pending.
+     - whole bench (CI) for the fade at rest, and ``make pop-en-fall-20hz``, which moves OUT by 62 mV in 20 µs at tt and is listed as pending
    * - S3
      - A 3σ offset drives x1 past stage2's skew during the bias step, so one output device turns on before the floor ramp.
      - serious

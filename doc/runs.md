@@ -106,7 +106,15 @@ The wake step misses the 10 mV limit in every sample. It comes from the release 
 
 ## Pop with a stage1 offset, and EN falling at a 20 Hz peak
 
-`make pop-offset-3sigma` runs the whole bench at tt with 0.5 mV in series with stage1's non-inverting input, each sign in turn, and `make pop-en-fall-20hz` runs it with a 20 Hz, 1 Vpp tone and EN falling at its first peak. Neither has yet run to completion on the circuit with the hand-over step. The first runs of the offset cases were stopped after 33 CPU minutes to free the cores for CI. A wake design deck with 3 mV in series with stage1's input, six times the offset above, gave a largest hand-over step of 1.9 mV for +3 mV and 1.7 mV for −3 mV at tt, and both cases stay listed in `signoff/pending` until these targets have run.
+`make pop-offset-3sigma` runs the whole bench at tt with 0.5 mV in series with stage1's non-inverting input, each sign in turn, and `make pop-en-fall-20hz` runs it with a 20 Hz, 1 Vpp tone and EN falling at its first peak. Both ran on the circuits of commit 59d5bbb (floor amplifiers extracted), the 20 Hz case from the same circuits at commit 1297085, which only passes the sleep delay into the bench's parameters.
+
+| Case | Wake step (mV) | Power-down step (mV) | settle_ms | Pop row |
+|---|---|---|---|---|
+| +0.5 mV at stage1 | 5.22 | 4.76 | 0.780 | met |
+| −0.5 mV at stage1 | 4.96 | 4.54 | 0.780 | met |
+| EN falls at a 20 Hz, 1 Vpp peak | 5.09 | 61.97 | 0.780 | missed |
+
+With EN falling at the tone's peak, OUT sits 0.52 V below the common when the power-down starts. It holds there for 400 µs, then the mute shunt fades the held input in about 250 µs, and OUT is within 15 mV of the common 800 µs after EN fell. That fade moves OUT by 62 mV in 20 µs. Any power-down that returns a held 0.5 V within the plan's 400 µs moves OUT by at least 25 mV in some 20 µs, so this case needs a fade of well over 1 ms shaped in conductance, not only a slower ramp. It stays listed in `signoff/pending`.
 
 ## Input pair stress by state
 
