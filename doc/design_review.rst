@@ -80,8 +80,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S3
      - A 3σ offset drives x1 past stage2's skew during the bias step, so one output device turns on before the floor ramp.
      - serious
-     - Not fixed yet. The clamp is 90 kΩ, as in the plan.
-     - pending: a pop run with the 3σ offset inserted in both signs
+     - The output gates are held by bounded currents through the floor ramp, and a proportional hand-over with the clamp at low gain releases them (R16, R27). With 0.5 mV, the driver's 3σ input offset, in series with stage1 in either sign, the largest step is 5.22 and 4.96 mV.
+     - ``make pop-offset-3sigma``, recorded in ``doc/runs.md``
    * - S4
      - With IN resting 5 mV from the common, wake_settle reads near zero however late the driver unmutes.
      - serious
