@@ -157,3 +157,16 @@ These design decks were run, each changing the bias cell alone:
 | all three, 1.35 pF on hl1 | runs through, 0.038 µA 2 ms after EN | not run |
 
 The unchanged circuit at tt stopped 430 µs after EN fell, at the clamp edge. With all three changes the tt deck stopped 2.5 µs after EN rose, at the bias step of the wake, which the unchanged circuit passes. The changes are therefore not in the schematic yet. The pd deck keeps backward Euler, and the case stays listed as pending.
+
+The same design decks were then run with the floor amplifiers and the output stage taken from their extraction, as the driver's configuration now simulates them. The mute detector's PMOS (Mdi1) was given a 1/4 µm device on pg, a pull-up of about 0.25 µA, so that moff trips near the NMOS threshold instead of near vcb. At tt moff then falls from the rail to 1 mV within one 2 µs step, with mrep at 0.42 V against its 0.88 V top, and stays at 1 mV, which mends the first fault. Every stop still came at the first step in which a detector's output, or the gate after it, left a rail. In the slow stop at the floor edge, with every node saved, no node but fl1 and fup moved by more than 0.2 mV over the last five accepted steps, which were already 25 to 100 ns long. Whether an edge stops changes with devices that are static at that instant, so the stops cannot yet be tied to a circuit fault.
+
+| Change to the bias cell | tt | slow | fast |
+|---|---|---|---|
+| hysteresis on all four detectors, inputs swapped, 0.15 pF on cl1, hl1 and fl1 | stops 86 µs after EN rises, in the wake's floor ramp | | |
+| pull-up mute detector, inputs swapped, hysteresis on all four | stops 423 µs after EN falls, clamp edge | stops 831 µs, floor edge | stops 236 µs, mute edge |
+| as above, with 0.15, 1.35 and 0.15 pF on cl1, hl1 and fl1 | stops 687 µs, floor edge | | |
+| pull-up mute detector, inputs swapped, no hysteresis | | stops 835 µs, floor edge | stops 313 µs, clamp edge |
+| pull-up mute detector, inputs swapped, hysteresis on cl1, hl1 and fl1, 1.35 pF on each | | runs through, 0.0012 µA 2 ms after EN | stops 73 µs after EN rises, in the wake's floor ramp |
+| as above, with 0.15, 1.35 and 0.15 pF | stops 342 µs, mute edge | | stops 236 µs, mute edge |
+
+The stop at the wake's bias step did not recur with the extracted cells. No combination has run the wake and power-down through at all three corners, so bias.sch is unchanged, the pd bench and the whole bench were not run with these changes, and the pd deck keeps backward Euler.
