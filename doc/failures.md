@@ -169,4 +169,4 @@ The same design decks were then run with the floor amplifiers and the output sta
 | pull-up mute detector, inputs swapped, hysteresis on cl1, hl1 and fl1, 1.35 pF on each | | runs through, 0.0012 µA 2 ms after EN | stops 73 µs after EN rises, in the wake's floor ramp |
 | as above, with 0.15, 1.35 and 0.15 pF | stops 342 µs, mute edge | | stops 236 µs, mute edge |
 
-The stop at the wake's bias step did not recur with the extracted cells. No combination has run the wake and power-down through at all three corners, so bias.sch is unchanged, the pd bench and the whole bench were not run with these changes, and the pd deck keeps backward Euler.
+The stop at the wake's bias step did not recur with the extracted cells. A rerun of a deck stops at the same instant. With backward Euler the fast deck of the fourth row runs through and reads 0.038 µA 2 ms after EN falls, as the unchanged circuit does. No combination has run the wake and power-down through at all three corners, so bias.sch is unchanged, the pd bench and the whole bench were not run with these changes, and the pd deck keeps backward Euler.
