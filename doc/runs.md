@@ -1,6 +1,6 @@
 # Recorded runs
 
-These runs are too long for CI or sit outside its corners. Each gives the make target that makes it and what it printed. All are on the schematics with estimated wire loads, except the crossings, which take the output stage from its extraction as CI does. The leg skew and mismatch records below were made on the earlier circuit, with the mirror-loaded stage2 and the first floor amplifiers, and have not been rerun on the folded-cascode stage2 and the rebuilt floor amplifiers. `make skew-run` now shifts the new stage2's leg sinks (32 and 48 µm at a 20 % skew) to 10 % and 30 %.
+These runs are too long for CI or sit outside its corners. Each gives the make target that makes it, the commit it ran on and what it printed. The pop runs on mismatch, with a stage1 offset and with EN falling at a 20 Hz peak take the output stage and both floor amplifiers from their extraction, as CI now does. The crossings and the stress table take the output stage from its extraction and the floor amplifiers from their schematics, as CI did when they ran. The leg skew record was made on the earlier circuit, with the mirror-loaded stage2 and the first floor amplifiers, and has not been rerun on the folded-cascode stage2 and the rebuilt floor amplifiers. `make skew-run` now shifts the new stage2's leg sinks (32 and 48 µm at a 20 % skew) to 10 % and 30 %.
 
 ## Level shifter crossings
 
@@ -92,17 +92,18 @@ Both gates stay under control in every case, so the sign of the skew holds at 6�
 
 ## Whole bench on mismatch samples
 
-`make pop-mismatch` runs the whole bench at tt on the nominal circuit and five fixed-seed mismatch samples. This record was made before the Cm1 nulling resistor went from 2.6 to 5.2 kΩ.
+`make pop-mismatch` runs the whole bench at tt on the nominal circuit and five fixed-seed mismatch samples, two at a time. It last ran on commit 1027797 (floor amplifiers extracted, circuits as in commit 59d5bbb).
 
-| Figure | Nominal | Five samples |
+| Figure | Nominal | Samples 1 to 4 |
 |---|---|---|
-| gain error (dB) | −0.0002 | −0.013 to 0.006 |
-| settle_ms | 0.64 | 0.62 to 0.73 |
-| largest 20 µs step in wake (mV) | 51.2 | 49.3 to 61.3 |
-| largest 20 µs step in power-down (mV) | 6.7 | 3.2 to 8.3 |
+| gain error (dB) | −0.00005 | −0.0041 to 0.0028 |
+| settle_ms | 0.780 | 0.780 to 0.789 |
+| largest 20 µs step in wake (mV) | 5.09 | 5.01 to 5.12 |
+| largest 20 µs step in power-down (mV) | 4.65 | 4.56 to 4.90 |
+| floor_p_ma, floor_n_ma | 0.579, 0.600 | 0.546 to 0.631, 0.563 to 0.646 |
 | floor_p_start, floor_n_start | 1, 1 | 1, 1 in every sample |
 
-The wake step misses the 10 mV limit in every sample. It comes from the release of the output-gate parks at floor_en, where gp falls by about 0.7 V within a microsecond and MP conducts briefly, and it is listed as open. The power-down steps stay under the limit in every sample.
+Every step that ran stays under the 10 mV limit. Sample 5 stopped with 'timestep too small' at 2.979 ms, the instant EN falls, so its power-down was not simulated and the target exits with a failure. The stop has the form of the solver failures traced in `doc/failures.md`, where ngspice retries a rejected step from the rejected solution of the kit's OSDI models, and it is kept as a failed case.
 
 ## Pop with a stage1 offset, and EN falling at a 20 Hz peak
 
