@@ -160,7 +160,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R25
      - The 9.4 ms stress run took 20 CPU minutes a corner and timed out at slow.
      - serious
-     - The stress bench is split by its state parameter into three short runs. With the hand-over step each clocked state still takes about 15 CPU minutes, and a clean-clone CI run took 34 minutes on 8 cores, over the 30 that the specification aims at.
+     - The stress bench is split by its state parameter into three short runs. Every state completes at every corner, state 2 with a 0.1 µs step limit that keeps ngspice's retries near the solution. With the hand-over step and all three drawn cells extracted, each clocked state takes about 20 CPU minutes, and a clean-clone CI run took 41 minutes on 8 cores, over the 30 that the specification aims at, so the CI time is still open.
      - stress bench (CI) at state 1, 2 and 3, and the CI time printed by .ci/run
    * - R26
      - A floor amplifier cannot recover fast from a small tail and keep its gm near 1 µS.
