@@ -42,10 +42,14 @@ def load_wrdata(path, names):
     return table
 
 
-# resample on a uniform grid
-def resample(time, value, start, stop, step):
+def check_window(time, start, stop):
     if start < time[0] - 1e-12 or stop > time[-1] + 1e-12 or stop <= start:
         raise MeasureError(f"window {start:g} to {stop:g} s lies outside the data")
+
+
+# resample on a uniform grid
+def resample(time, value, start, stop, step):
+    check_window(time, start, stop)
     grid = np.arange(start, stop + step / 2, step)
     return grid, np.interp(grid, time, value)
 
@@ -384,8 +388,7 @@ def stress(folder):
 
 def window_mean(time, value, start, stop):
     """Time-weighted mean of value over [start, stop], on the simulator's own points."""
-    if start < time[0] - 1e-12 or stop > time[-1] + 1e-12 or stop <= start:
-        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the data")
+    check_window(time, start, stop)
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
     v = np.interp(t, time, value)

@@ -255,16 +255,22 @@ proc mim {size top_net bottom_net} {
     set ::cursor [expr {$xc + $x2 + $::gap}]
 }
 
-# Order the tracks by their pins' mean x, with a shield on each side of a switching net
-proc track_order {} {
+# Gather each net's pin positions along the channel
+proc pin_xs {} {
+    set xs {}
     foreach entry $::pins {
         lassign $entry net x
-        dict lappend ::xs $net $x
+        dict lappend xs $net $x
     }
-    set nets [lsort -real -index 1 [lmap net [dict keys $::xs] {
+    return $xs
+}
+
+# Order the tracks by their pins' mean x, with a shield on each side of a switching net
+proc track_order {xs} {
+    set nets [lsort -real -index 1 [lmap net [dict keys $xs] {
         set sum 0
-        foreach x [dict get $::xs $net] { set sum [expr {$sum + $x}] }
-        list $net [expr {$sum / [llength [dict get $::xs $net]]}]
+        foreach x [dict get $xs $net] { set sum [expr {$sum + $x}] }
+        list $net [expr {$sum / [llength [dict get $xs $net]]}]
     }]]
     set order {}
     foreach entry $nets {
@@ -279,21 +285,21 @@ proc track_order {} {
 
 # Draw a channel track for each net and drop every pin onto its own
 proc channel {bottom top_edge} {
-    set order [track_order]
-    set all [concat {*}[dict values $::xs]]
+    set xs [pin_xs]
+    set all [concat {*}[dict values $xs]]
     set strap [expr {[tcl::mathfunc::min {*}$all] - 1.5}]
     set right [expr {[tcl::mathfunc::max {*}$all] + 0.15}]
     set y [expr {$bottom + $::track_margin}]
     set ties {}
-    foreach net $order {
+    foreach net [track_order $xs] {
         if {$net eq "shield"} {
             rect m3 [expr {$strap - 0.15}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
             lappend ties $y
             set y [expr {$y + $::track_pitch}]
             continue
         }
-        set x1 [expr {[tcl::mathfunc::min {*}[dict get $::xs $net]] - 0.15}]
-        set x2 [expr {max([tcl::mathfunc::max {*}[dict get $::xs $net]], $x1 + 2.0) + 0.15}]
+        set x1 [expr {[tcl::mathfunc::min {*}[dict get $xs $net]] - 0.15}]
+        set x2 [expr {max([tcl::mathfunc::max {*}[dict get $xs $net]], $x1 + 2.0) + 0.15}]
         if {$net eq $::shield_net} {
             set x1 [expr {$strap - 0.15}]
             lappend ties $y
@@ -356,8 +362,7 @@ set dry 1
 set pins {}
 row 0.0 1 $lower_gap $lower
 row 0.0 -1 $upper_gap $upper
-set count [llength [track_order]]
-set xs {}
+set count [llength [track_order [pin_xs]]]
 set channel_top [expr {($count - 1) * $track_pitch + 2 * $track_margin}]
 
 # Draw both rows

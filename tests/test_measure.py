@@ -485,6 +485,12 @@ def pd_run(tmp_path, cold_ua=0.2, wake_ua=0.5, excess_ua=5.0, tau=0.3e-3, cold_t
         f"tsleep {PD_SLEEP:g} tstop {stop:g} twindow {window:g}\n")
 
 
+def pd_refused(tmp_path, **changes):
+    pd_run(tmp_path, **changes)
+    with pytest.raises(measure.MeasureError):
+        measure.pd(str(tmp_path))
+
+
 def pd_figures(tmp_path, capsys):
     measure.pd(str(tmp_path))
     return {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
@@ -522,47 +528,29 @@ def test_pd_handover_follows_the_sequencer():
 
 def test_pd_fails_while_still_moving(tmp_path):
     # with a 10 ms time constant the current still falls, or still climbs, at the end
-    pd_run(tmp_path, tau=10e-3)
-    with pytest.raises(measure.MeasureError):
-        measure.pd(str(tmp_path))
-    pd_run(tmp_path, excess_ua=-0.4, tau=10e-3)
-    with pytest.raises(measure.MeasureError):
-        measure.pd(str(tmp_path))
-    pd_run(tmp_path, cold_tau=3e-3)
-    with pytest.raises(measure.MeasureError):
-        measure.pd(str(tmp_path))
+    pd_refused(tmp_path, tau=10e-3)
+    pd_refused(tmp_path, excess_ua=-0.4, tau=10e-3)
+    pd_refused(tmp_path, cold_tau=3e-3)
     pd_run(tmp_path, excess_ua=-0.4, tau=0.3e-3)
     measure.pd(str(tmp_path))
 
 
 def test_pd_fails_on_a_wake_unlike_the_sequencer(tmp_path):
-    pd_run(tmp_path, handover=PD_HANDOVER - 1e-6)
-    with pytest.raises(measure.MeasureError):
-        measure.pd(str(tmp_path))
-    pd_run(tmp_path, awake_ma=0.01)
-    with pytest.raises(measure.MeasureError):
-        measure.pd(str(tmp_path))
-    pd_run(tmp_path, ready=PD_SLEEP)
-    with pytest.raises(measure.MeasureError):
-        measure.pd(str(tmp_path))
+    pd_refused(tmp_path, handover=PD_HANDOVER - 1e-6)
+    pd_refused(tmp_path, awake_ma=0.01)
+    pd_refused(tmp_path, ready=PD_SLEEP)
 
 
 def test_pd_fails_on_missing_short_or_garbled_input(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.pd(str(tmp_path))
-    pd_run(tmp_path, short=True)
-    with pytest.raises(measure.MeasureError):
-        measure.pd(str(tmp_path))
+    pd_refused(tmp_path, short=True)
     pd_run(tmp_path)
     (tmp_path / "pd.params").write_text("vdig 1.2 ten 2.5e-3 tfloor 2.5225e-3 tstop 8.5e-3\n")
     with pytest.raises(measure.MeasureError):
         measure.pd(str(tmp_path))
-    pd_run(tmp_path, window=2.45e-3)
-    with pytest.raises(measure.MeasureError):
-        measure.pd(str(tmp_path))
-    pd_run(tmp_path, stop=5e-3)
-    with pytest.raises(measure.MeasureError):
-        measure.pd(str(tmp_path))
+    pd_refused(tmp_path, window=2.45e-3)
+    pd_refused(tmp_path, stop=5e-3)
     pd_run(tmp_path)
     lines = (tmp_path / "pd.txt").read_text().splitlines()
     (tmp_path / "pd.txt").write_text("\n".join(" ".join(line.split()[:14]) for line in lines) + "\n")
