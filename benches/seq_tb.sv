@@ -119,12 +119,14 @@ module seq_tb;
 
   // Count every output that turns unknown after reset
   wire [7:0] logic_watched = {outputs, model_ready_p, model_ready_n};
+  string watched_names[8] = '{"ready_n", "ready_p", "READY", "unmute", "unclamp", "handover",
+                              "floor_en", "bias_en"};
   always @(logic_watched or watching_unknowns)
     if (watching_unknowns)
       for (int k = 0; k < 8; k++)
         if ($isunknown(logic_watched[k])) begin
           unknown_outputs++;
-          $display("  unknown output bit %0d of %b at %0t ns", k, logic_watched, $time);
+          $display("  %s unknown at %0t ns", watched_names[k], $time);
         end
 
   logic vout_unknown = 1'b0;
@@ -406,6 +408,7 @@ module seq_tb;
 
     // Raise EN with the clock still stopped
     $display("EN high with the clock stopped");
+    play(0.0);
     forget_edges;
     en = 1'b1;
     #(10 * PERIOD);
@@ -416,6 +419,7 @@ module seq_tb;
 
     // Restart the clock with EN high
     $display("clock restart");
+    play(0.25);
     clock_running = 1'b1;
     start = $realtime;
     follow_wake("wake on clock restart", start);

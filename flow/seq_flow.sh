@@ -5,7 +5,8 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=${SIGNOFF_DIR:-$root/build/seq_flow}
-out=$(cd "$(dirname "$out")" && pwd)/$(basename "$out")
+mkdir -p "$out"
+out=$(cd "$out" && pwd)
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 cores=${SEQ_FLOW_CORES:-1}
 
