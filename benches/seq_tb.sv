@@ -90,9 +90,9 @@ module seq_tb;
   // Tone at the input, updated every 100 ns
   always #100 vin = tone_amplitude * $sin(2.0 * PI * TONE_HZ * ($realtime - tone_start) * 1e-9);
 
-  // Log rises and falls
+  // Log rises
   realtime bias_en_rise, floor_en_rise, handover_rise, unclamp_rise, unmute_rise, ready_rise;
-  realtime ready_p_rise, ready_n_rise, ready_p_fall, ready_n_fall;
+  realtime ready_p_rise, ready_n_rise;
   always @(posedge bias_en) bias_en_rise = $realtime;
   always @(posedge floor_en) floor_en_rise = $realtime;
   always @(posedge handover) handover_rise = $realtime;
@@ -101,8 +101,6 @@ module seq_tb;
   always @(posedge ready) ready_rise = $realtime;
   always @(posedge model_ready_p) ready_p_rise = $realtime;
   always @(posedge model_ready_n) ready_n_rise = $realtime;
-  always @(negedge model_ready_p) ready_p_fall = $realtime;
-  always @(negedge model_ready_n) ready_n_fall = $realtime;
 
   task automatic forget_edges;
     bias_en_rise = -1.0;
@@ -113,8 +111,6 @@ module seq_tb;
     ready_rise = -1.0;
     ready_p_rise = -1.0;
     ready_n_rise = -1.0;
-    ready_p_fall = -1.0;
-    ready_n_fall = -1.0;
   endtask
 
   // Count every output that turns unknown after reset
