@@ -30,7 +30,7 @@ or through signoff, which keeps each run in its own folder under `build/signoff/
 
 The output must stay within 10 mV of the common while muted, which is the pop limit, and under 1 µA asleep, which is the power-down current limit. `unknown_outputs` counts every change into X or Z of the six sequencer outputs and the two floor flags, and every time the model's output becomes not-a-number, from 1 µs after the first reset to the end of the run. Note that EN low clears the sequencer as well as lowering `wake`, so the bench cannot show that `wake` alone powers the model down.
 
-The planted fault `tests/faults/enable_one_flop.patch` loads the EN synchroniser's second stage with a constant. At commit 0fd081e, on copies of the project around a behavioural stand-in of the model with the same ports, the bench printed `failures = 5` with it (bias_en a clock early in each of the four wakes, and the 1.6 µs glitch starting a wake) and `failures = 0` without it. The model itself is not in the project yet, so both seq rows and the fault are still listed in `signoff/pending`.
+The planted fault `tests/faults/enable_one_flop.patch` loads the EN synchroniser's second stage with a constant. At commit 0fd081e, on copies of the project around a behavioural stand-in of the model with the same ports, the bench printed `failures = 5` with it (bias_en a clock early in each of the four wakes, and the 1.6 µs glitch starting a wake) and `failures = 0` without it. `signoff run --only faults` on a configuration of the seq bench and its row alone, around the same stand-in, found the fault caught by seq_bench with 5 failures. The model itself is not in the project yet, so both seq rows and the fault are still listed in `signoff/pending`.
 
 ## The seq_flow script
 
