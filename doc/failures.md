@@ -170,3 +170,6 @@ The same design decks were then run with the floor amplifiers and the output sta
 | as above, with 0.15, 1.35 and 0.15 pF | stops 342 µs, mute edge | | stops 236 µs, mute edge |
 
 The stop at the wake's bias step did not recur with the extracted cells. A rerun of a deck stops at the same instant. With backward Euler the fast deck of the fourth row runs through and reads 0.038 µA 2 ms after EN falls, as the unchanged circuit does. No combination has run the wake and power-down through at all three corners, so bias.sch is unchanged, the pd bench and the whole bench were not run with these changes, and the pd deck keeps backward Euler.
+
+## 1.4 Vpp tone clipped at the slow corner (open)
+At ss, 1.7 V and −20 °C the thd bench with `--at vpp=1.4` clips at 1.544 V, so THD reads −31.9 dB and MN's least share of its floor falls to zero while MP is in triode and the main loop is open. The positive peak of 1.6 V into 16 Ω needs 43.75 mA through MP with 0.1 V across it, an on-resistance of 2.3 Ω. With gp at its 0.3 V floor, MP gives about four times that at the slow corner, so the tone would need an MP about four times as wide, with four times the gate capacitance on gp and a new compensation. The specification asks for 1.4 Vpp at the typical corner only, where the share is 0.93, and at the fast corner it is 0.95. The row stays listed as least_share_1v4_slow.
