@@ -21,9 +21,7 @@ def tone(amplitude, phase_deg=0.0, harmonic=0.0, offset=0.0, points=20000, perio
 
 
 def write_table(path, t, columns):
-    with open(path, "w") as handle:
-        for k in range(len(t)):
-            handle.write(" ".join(f"{t[k]:.9e} {c[k]:.9e}" for c in columns) + "\n")
+    np.savetxt(path, np.column_stack([array for column in columns for array in (t, column)]), fmt="%.9e")
 
 
 # gain and phase
