@@ -271,10 +271,13 @@ def whole(folder, vdig, floor_ma=0.6):
 def crossover(frequency, magnitude_db, phase_deg, least_gain_db=20.0):
     """Unity-gain frequency and phase margin of a loop gain given in dB and degrees.
 
-    The phase is unwrapped from its value at the lowest frequency, and the margin is
-    180 degrees plus the phase at the last downward crossing of 0 dB, so a loop past
-    -180 degrees reads negative. A loop with less than least_gain_db at the lowest
-    frequency, or whose low-frequency phase shows positive feedback, is refused."""
+    The phase is unwrapped from its value at the lowest frequency, and the margin at a
+    crossing of 0 dB is 180 degrees plus the phase there, so a loop past -180 degrees
+    reads negative. Where the gain crosses 0 dB more than once, every crossing, up or
+    down, is a point at which the Nyquist curve meets the unit circle, so the least
+    margin of them all is returned with its frequency. A loop with less than
+    least_gain_db at the lowest frequency, whose low-frequency phase shows positive
+    feedback, or that is still above 0 dB at the highest frequency, is refused."""
     if magnitude_db[0] < least_gain_db:
         raise MeasureError(f"loop gain is {magnitude_db[0]:.1f} dB at the lowest frequency, "
                            f"under {least_gain_db:g} dB")
@@ -283,14 +286,21 @@ def crossover(frequency, magnitude_db, phase_deg, least_gain_db=20.0):
     if abs(phase[0]) > 100.0:
         raise MeasureError(f"loop phase is {phase[0]:.0f} deg at the lowest frequency, positive feedback")
     above = magnitude_db > 0
-    falls = np.nonzero(above[:-1] & ~above[1:])[0]
-    if len(falls) == 0:
+    if above[-1]:
+        raise MeasureError(f"loop gain is still {magnitude_db[-1]:.1f} dB at the highest frequency")
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if len(crossings) == 0:
         raise MeasureError("loop gain never falls through 0 dB")
-    k = falls[-1]
-    share = magnitude_db[k] / (magnitude_db[k] - magnitude_db[k + 1])
-    log_f = math.log10(frequency[k]) + share * (math.log10(frequency[k + 1]) - math.log10(frequency[k]))
-    crossing = phase[k] + share * (phase[k + 1] - phase[k])
-    return 10 ** log_f, 180.0 + crossing
+
+    # margin at every crossing, least kept
+    worst = None
+    for k in crossings:
+        share = magnitude_db[k] / (magnitude_db[k] - magnitude_db[k + 1])
+        log_f = math.log10(frequency[k]) + share * (math.log10(frequency[k + 1]) - math.log10(frequency[k]))
+        margin = 180.0 + phase[k] + share * (phase[k + 1] - phase[k])
+        if worst is None or margin < worst[1]:
+            worst = (10 ** log_f, margin)
+    return worst
 
 
 def thd(folder):

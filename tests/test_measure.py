@@ -206,6 +206,69 @@ def test_crossover_refuses_positive_feedback():
         measure.crossover(f, mag, phase + 180.0)
 
 
+def notch_loop(f):
+    # 80 dB, poles at 100 Hz and 2 MHz, and a notch at 100 kHz that dips under 0 dB
+    s = 1j * f
+    notch = (1 + 0.02 * s / 100e3 + (s / 100e3) ** 2) / (1 + s / 100e3 + (s / 100e3) ** 2)
+    return 1e4 / (1 + s / 100.0) / (1 + s / 2e6) * notch
+
+
+def peak_loop(f):
+    # 80 dB, poles at 100 Hz and 50 MHz, and a Q = 15 resonance at 10 MHz that rises over 0 dB
+    s = 1j * f
+    return 1e4 / (1 + s / 100.0) / (1 + s / 50e6) / (1 + s / 150e6 + (s / 10e6) ** 2)
+
+
+def bode(h, points_per_decade=200, low=10.0, high=1e9):
+    f = np.logspace(math.log10(low), math.log10(high), int(points_per_decade * math.log10(high / low)) + 1)
+    response = h(f)
+    return f, 20 * np.log10(np.abs(response)), np.degrees(np.angle(response))
+
+
+def reference_crossings(h, low=10.0, high=1e9):
+    """Every 0 dB crossing of h, found by bisection, with 180 degrees plus its unwrapped phase."""
+    f = np.logspace(math.log10(low), math.log10(high), 400001)
+    response = h(f)
+    above = np.abs(response) > 1
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    crossings = []
+    for k in np.nonzero(above[:-1] != above[1:])[0]:
+        lo, hi = f[k], f[k + 1]
+        for _ in range(60):
+            mid = math.sqrt(lo * hi)
+            lo, hi = (mid, hi) if (abs(h(mid)) > 1) == above[k] else (lo, mid)
+        share = math.log10(lo / f[k]) / math.log10(f[k + 1] / f[k])
+        crossings.append((lo, 180 + phase[k] + share * (phase[k + 1] - phase[k])))
+    return crossings
+
+
+def test_crossover_takes_least_margin_at_first_crossing():
+    # down through 0 dB at 95 kHz with 15 deg, back up at 105 kHz, down again at 0.9 MHz with 72 deg
+    crossings = reference_crossings(notch_loop)
+    assert len(crossings) == 3
+    assert crossings[0][1] < crossings[-1][1] - 40
+    ugf, margin = measure.crossover(*bode(notch_loop))
+    assert margin == pytest.approx(crossings[0][1], abs=0.5)
+    assert ugf == pytest.approx(crossings[0][0], rel=0.01)
+
+
+def test_crossover_takes_least_margin_at_last_crossing():
+    # down at 1 MHz with 88 deg, then a resonance lifts it over 0 dB from 9.6 to 10.3 MHz, with -55 deg at the end
+    crossings = reference_crossings(peak_loop)
+    assert len(crossings) == 3
+    assert crossings[-1][1] < crossings[0][1] - 40
+    ugf, margin = measure.crossover(*bode(peak_loop))
+    assert margin == pytest.approx(min(m for _, m in crossings), abs=0.5)
+    assert margin == pytest.approx(crossings[-1][1], abs=0.5)
+    assert ugf == pytest.approx(crossings[-1][0], rel=0.01)
+
+
+def test_crossover_refuses_loop_above_0db_at_highest_frequency():
+    f, mag, phase = bode(peak_loop, high=10e6)
+    with pytest.raises(measure.MeasureError):
+        measure.crossover(f, mag, phase)
+
+
 # worst pair
 def test_largest_pair_voltage_picks_worst_in_both_orders():
     table = {"time": np.array([0.0, 1e-3]), "a": np.array([0.0, 1.0]), "b": np.array([0.5, 0.0]),
@@ -235,6 +298,53 @@ def test_floor_loop_picks_lower_margin(tmp_path):
     assert good_margin > bad_margin + 10
     assert float(figures["pm_p_deg"]) == pytest.approx(bad_margin, abs=0.01)
     assert float(figures["pm_n_deg"]) == pytest.approx(bad_margin, abs=0.01)
+
+
+# main loop bench
+def write_loop_bench(folder, load, cap):
+    f, mag_load, phase_load = bode(load, low=100.0, high=200e6)
+    _, mag_cap, phase_cap = bode(cap, low=100.0, high=200e6)
+    write_table(folder / "loop.txt", f, [mag_load, phase_load, mag_cap, phase_cap])
+
+
+def loop_figures(folder, capsys):
+    measure.loop(str(folder))
+    return {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def two_pole(second_pole):
+    return lambda f: 1e4 / (1 + 1j * f / 100.0) / (1 + 1j * f / second_pole)
+
+
+@pytest.mark.parametrize("load_pole, cap_pole", [(3e6, 0.6e6), (0.6e6, 3e6)])
+def test_loop_bench_reports_each_load(tmp_path, capsys, load_pole, cap_pole):
+    # 80 dB with a second pole at 3 MHz gives 72 deg, at 0.6 MHz 42 deg
+    write_loop_bench(tmp_path, two_pole(load_pole), two_pole(cap_pole))
+    figures = loop_figures(tmp_path, capsys)
+    (ugf_load, pm_load), = reference_crossings(two_pole(load_pole), 100.0, 200e6)
+    (ugf_cap, pm_cap), = reference_crossings(two_pole(cap_pole), 100.0, 200e6)
+    assert abs(pm_load - pm_cap) > 30
+    assert figures["pm_load_deg"] == pytest.approx(pm_load, abs=0.2)
+    assert figures["pm_cap_deg"] == pytest.approx(pm_cap, abs=0.2)
+    assert figures["ugf_load_mhz"] == pytest.approx(ugf_load * 1e-6, rel=0.01)
+    assert figures["ugf_cap_mhz"] == pytest.approx(ugf_cap * 1e-6, rel=0.01)
+
+
+def test_loop_bench_takes_least_margin_of_a_loop_crossing_0db_three_times(tmp_path, capsys):
+    write_loop_bench(tmp_path, notch_loop, peak_loop)
+    figures = loop_figures(tmp_path, capsys)
+    assert figures["pm_load_deg"] == pytest.approx(reference_crossings(notch_loop)[0][1], abs=0.5)
+    assert figures["pm_cap_deg"] == pytest.approx(reference_crossings(peak_loop)[-1][1], abs=0.5)
+
+
+def test_loop_bench_fails_on_missing_or_garbled_input(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.loop(str(tmp_path))
+    f, mag, phase = bode(two_pole(3e6), low=100.0, high=200e6)
+    write_table(tmp_path / "loop.txt", f, [mag, phase])
+    with pytest.raises(measure.MeasureError):
+        measure.loop(str(tmp_path))
+    assert measure.main(["measure.py", "loop", str(tmp_path)]) == 1
 
 
 # noise split
