@@ -361,6 +361,8 @@ def idle(folder, vdd, vdig):
     i_mn = abs(float(np.mean(table["imn"][mask])))
     offset = float(np.mean((table["out"] - table["hpcs"])[mask]))
     power = -float(np.mean(table["idd"][mask])) * vdd - float(np.mean(table["iddd"][mask])) * vdig
+    if power <= 0:
+        raise MeasureError(f"the supplies deliver {power * 1e3:.3g} mW, so their currents are misread")
     print(f"i_mp_ma = {i_mp * 1e3:.6g}")
     print(f"i_mn_ma = {i_mn * 1e3:.6g}")
     print(f"iload_ma = {(i_mp - i_mn) * 1e3:.6g}")

@@ -432,6 +432,64 @@ def test_thd_bench_fails_without_currents(tmp_path):
     assert measure.main(["measure.py", "thd", str(tmp_path)]) == 1
 
 
+# idle bench
+def write_idle_bench(folder, imp, imn, offset, idd=-1.5e-3, iddd=-0.1e-3, hpcs=0.901):
+    # Every column sits off its final value until 150 us, so a figure taken too early shows.
+    t = np.linspace(0, 300e-6, 601)
+    settled = lambda value: np.where(t < 150e-6, 1.5 * value, value)
+    out = hpcs + np.where(t < 150e-6, -offset - 5e-3, offset)
+    write_table(folder / "idle.txt", t, [out, np.full_like(t, hpcs), settled(idd), settled(iddd), settled(imp),
+                                         settled(imn)])
+
+
+def idle_figures(folder, capsys):
+    measure.idle(str(folder), 1.8, 1.2)
+    return {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+@pytest.mark.parametrize("imp, imn", [(0.7e-3, 0.55e-3), (0.55e-3, 0.7e-3), (0.7e-3, -0.55e-3)])
+def test_idle_standing_current_is_the_smaller_device_current(tmp_path, capsys, imp, imn):
+    write_idle_bench(tmp_path, imp, imn, 3e-3)
+    figures = idle_figures(tmp_path, capsys)
+    assert figures["iq_ma"] == pytest.approx(0.55, abs=1e-6)
+    assert figures["i_mp_ma"] == pytest.approx(abs(imp) * 1e3, abs=1e-6)
+    assert figures["i_mn_ma"] == pytest.approx(abs(imn) * 1e3, abs=1e-6)
+    assert figures["iload_ma"] == pytest.approx((abs(imp) - abs(imn)) * 1e3, abs=1e-6)
+
+
+def test_idle_power_from_both_supplies(tmp_path, capsys):
+    # 1.5 mA from 1.8 V and 0.1 mA from 1.2 V
+    write_idle_bench(tmp_path, 0.6e-3, 0.6e-3, 3e-3)
+    assert idle_figures(tmp_path, capsys)["power_mw"] == pytest.approx(2.82, abs=1e-6)
+    write_idle_bench(tmp_path, 0.6e-3, 0.6e-3, 3e-3, idd=-1e-3, iddd=-0.5e-3)
+    assert idle_figures(tmp_path, capsys)["power_mw"] == pytest.approx(2.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset", [3e-3, -2.5e-3])
+def test_idle_offset_keeps_its_sign(tmp_path, capsys, offset):
+    write_idle_bench(tmp_path, 0.6e-3, 0.6e-3, offset)
+    assert idle_figures(tmp_path, capsys)["offset_mv"] == pytest.approx(offset * 1e3, abs=1e-6)
+
+
+def test_idle_fails_on_missing_garbled_or_reversed_input(tmp_path, monkeypatch):
+    with pytest.raises(measure.MeasureError):
+        measure.idle(str(tmp_path), 1.8, 1.2)
+    write_idle_bench(tmp_path, 0.6e-3, 0.6e-3, 3e-3)
+    lines = (tmp_path / "idle.txt").read_text().splitlines()
+    (tmp_path / "idle.txt").write_text("\n".join(" ".join(line.split()[:10]) for line in lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.idle(str(tmp_path), 1.8, 1.2)
+    write_idle_bench(tmp_path, 0.6e-3, 0.6e-3, 3e-3, idd=1.5e-3, iddd=0.1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.idle(str(tmp_path), 1.8, 1.2)
+    write_idle_bench(tmp_path, 0.6e-3, 0.6e-3, 3e-3)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert measure.main(["measure.py", "idle", str(tmp_path)]) == 1
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VDIG", "1.2")
+    assert measure.main(["measure.py", "idle", str(tmp_path)]) == 0
+
+
 # whole bench
 def write_whole_bench(folder, wake_pop, sleep_pop, sleep_periods=2.0):
     ten, ttone = 30e-6, 1.1e-3
