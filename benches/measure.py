@@ -256,9 +256,11 @@ def whole(folder, vdig, floor_ma=0.6):
     # floor loops: flag raised and device near its floor before unclamp
     t_unclamp = first_crossing(t, table["unclamp"], vdig / 2, ten)
     for side, flag, current in (("p", "ready_p", "imp"), ("n", "ready_n", "imn")):
-        raised = first_crossing(t, table[flag], vdig / 2, ten) is not None
         level = None
+        raised = False
         if t_unclamp is not None:
+            rise = first_crossing(t, table[flag], vdig / 2, ten)
+            raised = rise is not None and rise < t_unclamp
             level = abs(value_at(t, table[current], t_unclamp - 5e-6)) * 1e3
             print(f"floor_{side}_ma = {level:.6g}")
         started = raised and level is not None and 0.7 * floor_ma <= level <= 1.3 * floor_ma

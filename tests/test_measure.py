@@ -491,24 +491,27 @@ def test_idle_fails_on_missing_garbled_or_reversed_input(tmp_path, monkeypatch):
 
 
 # whole bench
-def write_whole_bench(folder, wake_pop, sleep_pop, sleep_periods=2.0):
+def write_whole_bench(folder, wake_pop, sleep_pop, sleep_periods=2.0, tone_gain=-1.0, out_change=None,
+                      **changes):
+    # EN at 30 us, flags at 0.3 ms, unclamp at 0.6 ms, READY at 0.9 ms, tone at 1.1 ms
     ten, ttone = 30e-6, 1.1e-3
     period = 1 / FREQ
     tsleep = ttone + sleep_periods * period + 50e-6
     t = np.arange(0, tsleep + 1e-3, 0.5e-6)
     tone_on = (t >= ttone) & (t < min(ttone + 2 * period, tsleep))
     vin = 0.92 + np.where(tone_on, 0.5 * np.sin(2 * math.pi * FREQ * (t - ttone)), 0.0)
-    out = 0.88 - np.where(tone_on, 0.5 * np.sin(2 * math.pi * FREQ * (t - ttone)), 0.0)
+    out = 0.88 + tone_gain * np.where(tone_on, 0.5 * np.sin(2 * math.pi * FREQ * (t - ttone)), 0.0)
     out = out + np.where((t > 0.5e-3) & (t < tsleep), wake_pop, 0.0) + np.where(t > tsleep + 0.3e-3, sleep_pop, 0.0)
-    hpcs = np.full_like(t, 0.9)
-    en = np.where((t > ten) & (t < tsleep), 1.2, 0.0)
-    ready = np.where((t > 0.9e-3) & (t < tsleep), 1.2, 0.0)
-    unclamp = np.where((t > 0.6e-3) & (t < tsleep), 1.2, 0.0)
-    flags = np.where((t > 0.3e-3) & (t < tsleep), 1.2, 0.0)
-    idd = np.full_like(t, -1.4e-3)
-    imp = np.where(t > 0.2e-3, 0.6e-3, 0.0)
-    imn = np.where(t > 0.2e-3, 0.58e-3, 0.0)
-    write_table(folder / "whole.txt", t, [out, vin, hpcs, en, ready, unclamp, flags, flags, idd, imp, imn])
+    if out_change:
+        out = out + out_change(t)
+    high = lambda first: np.where((t > first) & (t < tsleep), 1.2, 0.0)
+    columns = {"out": out, "in": vin, "hpcs": np.full_like(t, 0.9), "en": high(ten), "ready": high(0.9e-3),
+               "unclamp": high(0.6e-3), "ready_p": high(0.3e-3), "ready_n": high(0.3e-3),
+               "idd": np.full_like(t, -1.4e-3), "imp": np.where(t > 0.2e-3, 0.6e-3, 0.0),
+               "imn": np.where(t > 0.2e-3, 0.58e-3, 0.0)}
+    for name, shape in changes.items():
+        columns[name] = shape(t)
+    write_table(folder / "whole.txt", t, [columns[name] for name in measure.WHOLE])
     (folder / "whole.params").write_text(f"ten {ten:g} ttone {ttone:g} tsleep {tsleep:g} freq {FREQ}\n")
 
 
@@ -528,6 +531,59 @@ def test_whole_bench_known_figures(tmp_path, capsys, wake_pop, sleep_pop):
     assert figures["settle_ms"] == pytest.approx(0.87, abs=0.002)
     assert figures["floor_p_ma"] == pytest.approx(0.6)
     assert figures["floor_n_start"] == 1
+
+
+def test_whole_bench_refuses_a_gain_that_does_not_invert(tmp_path, capsys):
+    write_whole_bench(tmp_path, 2e-3, 1e-3, tone_gain=-0.5)
+    assert whole_figures(tmp_path, capsys)["gain_err_db"] == pytest.approx(-6.0206, abs=0.01)
+    write_whole_bench(tmp_path, 2e-3, 1e-3, tone_gain=1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.whole(str(tmp_path), 1.2)
+    assert measure.main(["measure.py", "whole", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("held", [20e-3, -20e-3])
+def test_whole_bench_settles_on_out_after_ready(tmp_path, capsys, held):
+    # OUT is held 20 mV off until 0.95 ms, after READY, then decays with 20 us: within 5 mV 27.7 us later
+    change = lambda t: np.where(t < 0.95e-3, held, held * np.exp(-(t - 0.95e-3) / 20e-6))
+    write_whole_bench(tmp_path, 0.0, 0.0, out_change=change)
+    figures = whole_figures(tmp_path, capsys)
+    assert figures["ready_ms"] == pytest.approx(0.87, abs=0.001)
+    assert figures["settle_ms"] == pytest.approx(0.92 + 0.02 * math.log(4), abs=0.001)
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_whole_bench_misses_a_floor_reached_after_unclamp(tmp_path, capsys, side):
+    # the device carries 0.25 mA when unclamp rises at 0.6 ms and reaches 0.6 mA only at 0.8 ms
+    late = lambda t: np.where(t > 0.8e-3, 0.6e-3, np.where(t > 0.2e-3, 0.25e-3, 0.0))
+    write_whole_bench(tmp_path, 2e-3, 1e-3, **{f"im{side}": late})
+    figures = whole_figures(tmp_path, capsys)
+    other = {"p": "n", "n": "p"}[side]
+    assert figures[f"floor_{side}_ma"] == pytest.approx(0.25, abs=1e-6)
+    assert figures[f"floor_{side}_start"] == 0
+    assert figures[f"floor_{other}_start"] == 1
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_whole_bench_reads_the_floor_as_unclamp_rises(tmp_path, capsys, side):
+    # at the floor when unclamp rises, then 0.3 mA from 2 ms until EN falls
+    sags = lambda t: np.where(t > 2e-3, 0.3e-3, np.where(t > 0.2e-3, 0.6e-3, 0.0))
+    write_whole_bench(tmp_path, 2e-3, 1e-3, **{f"im{side}": sags})
+    figures = whole_figures(tmp_path, capsys)
+    assert figures[f"floor_{side}_ma"] == pytest.approx(0.6, abs=1e-6)
+    assert figures[f"floor_{side}_start"] == 1
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_whole_bench_misses_a_floor_without_its_flag(tmp_path, capsys, side):
+    # the flag never rises, then rises only after unclamp
+    flag = f"ready_{side}"
+    write_whole_bench(tmp_path, 2e-3, 1e-3, **{flag: lambda t: np.zeros_like(t)})
+    assert whole_figures(tmp_path, capsys)[f"floor_{side}_start"] == 0
+    write_whole_bench(tmp_path, 2e-3, 1e-3, **{flag: lambda t: np.where((t > 0.7e-3) & (t < 2.5e-3), 1.2, 0.0)})
+    figures = whole_figures(tmp_path, capsys)
+    assert figures[f"floor_{side}_ma"] == pytest.approx({"p": 0.6, "n": 0.58}[side], abs=1e-6)
+    assert figures[f"floor_{side}_start"] == 0
 
 
 def test_whole_bench_early_sleep_skips_gain(tmp_path, capsys):
