@@ -21,9 +21,7 @@ def tone(amplitude, phase_deg=0.0, harmonic=0.0, offset=0.0, points=20000, perio
 
 
 def write_table(path, t, columns):
-    with open(path, "w") as handle:
-        for k in range(len(t)):
-            handle.write(" ".join(f"{t[k]:.9e} {c[k]:.9e}" for c in columns) + "\n")
+    np.savetxt(path, np.column_stack([array for column in columns for array in (t, column)]), fmt="%.9e")
 
 
 # gain and phase
@@ -208,6 +206,69 @@ def test_crossover_refuses_positive_feedback():
         measure.crossover(f, mag, phase + 180.0)
 
 
+def notch_loop(f):
+    # 80 dB, poles at 100 Hz and 2 MHz, and a notch at 100 kHz that dips under 0 dB
+    s = 1j * f
+    notch = (1 + 0.02 * s / 100e3 + (s / 100e3) ** 2) / (1 + s / 100e3 + (s / 100e3) ** 2)
+    return 1e4 / (1 + s / 100.0) / (1 + s / 2e6) * notch
+
+
+def peak_loop(f):
+    # 80 dB, poles at 100 Hz and 50 MHz, and a Q = 15 resonance at 10 MHz that rises over 0 dB
+    s = 1j * f
+    return 1e4 / (1 + s / 100.0) / (1 + s / 50e6) / (1 + s / 150e6 + (s / 10e6) ** 2)
+
+
+def bode(h, points_per_decade=200, low=10.0, high=1e9):
+    f = np.logspace(math.log10(low), math.log10(high), int(points_per_decade * math.log10(high / low)) + 1)
+    response = h(f)
+    return f, 20 * np.log10(np.abs(response)), np.degrees(np.angle(response))
+
+
+def reference_crossings(h, low=10.0, high=1e9):
+    """Every 0 dB crossing of h, found by bisection, with 180 degrees plus its unwrapped phase."""
+    f = np.logspace(math.log10(low), math.log10(high), 400001)
+    response = h(f)
+    above = np.abs(response) > 1
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    crossings = []
+    for k in np.nonzero(above[:-1] != above[1:])[0]:
+        lo, hi = f[k], f[k + 1]
+        for _ in range(60):
+            mid = math.sqrt(lo * hi)
+            lo, hi = (mid, hi) if (abs(h(mid)) > 1) == above[k] else (lo, mid)
+        share = math.log10(lo / f[k]) / math.log10(f[k + 1] / f[k])
+        crossings.append((lo, 180 + phase[k] + share * (phase[k + 1] - phase[k])))
+    return crossings
+
+
+def test_crossover_takes_least_margin_at_first_crossing():
+    # down through 0 dB at 95 kHz with 15 deg, back up at 105 kHz, down again at 0.9 MHz with 72 deg
+    crossings = reference_crossings(notch_loop)
+    assert len(crossings) == 3
+    assert crossings[0][1] < crossings[-1][1] - 40
+    ugf, margin = measure.crossover(*bode(notch_loop))
+    assert margin == pytest.approx(crossings[0][1], abs=0.5)
+    assert ugf == pytest.approx(crossings[0][0], rel=0.01)
+
+
+def test_crossover_takes_least_margin_at_last_crossing():
+    # down at 1 MHz with 88 deg, then a resonance lifts it over 0 dB from 9.6 to 10.3 MHz, with -55 deg at the end
+    crossings = reference_crossings(peak_loop)
+    assert len(crossings) == 3
+    assert crossings[-1][1] < crossings[0][1] - 40
+    ugf, margin = measure.crossover(*bode(peak_loop))
+    assert margin == pytest.approx(min(m for _, m in crossings), abs=0.5)
+    assert margin == pytest.approx(crossings[-1][1], abs=0.5)
+    assert ugf == pytest.approx(crossings[-1][0], rel=0.01)
+
+
+def test_crossover_refuses_loop_above_0db_at_highest_frequency():
+    f, mag, phase = bode(peak_loop, high=10e6)
+    with pytest.raises(measure.MeasureError):
+        measure.crossover(f, mag, phase)
+
+
 # worst pair
 def test_largest_pair_voltage_picks_worst_in_both_orders():
     table = {"time": np.array([0.0, 1e-3]), "a": np.array([0.0, 1.0]), "b": np.array([0.5, 0.0]),
@@ -237,6 +298,53 @@ def test_floor_loop_picks_lower_margin(tmp_path):
     assert good_margin > bad_margin + 10
     assert float(figures["pm_p_deg"]) == pytest.approx(bad_margin, abs=0.01)
     assert float(figures["pm_n_deg"]) == pytest.approx(bad_margin, abs=0.01)
+
+
+# main loop bench
+def write_loop_bench(folder, load, cap):
+    f, mag_load, phase_load = bode(load, low=100.0, high=200e6)
+    _, mag_cap, phase_cap = bode(cap, low=100.0, high=200e6)
+    write_table(folder / "loop.txt", f, [mag_load, phase_load, mag_cap, phase_cap])
+
+
+def loop_figures(folder, capsys):
+    measure.loop(str(folder))
+    return {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def two_pole(second_pole):
+    return lambda f: 1e4 / (1 + 1j * f / 100.0) / (1 + 1j * f / second_pole)
+
+
+@pytest.mark.parametrize("load_pole, cap_pole", [(3e6, 0.6e6), (0.6e6, 3e6)])
+def test_loop_bench_reports_each_load(tmp_path, capsys, load_pole, cap_pole):
+    # 80 dB with a second pole at 3 MHz gives 72 deg, at 0.6 MHz 42 deg
+    write_loop_bench(tmp_path, two_pole(load_pole), two_pole(cap_pole))
+    figures = loop_figures(tmp_path, capsys)
+    (ugf_load, pm_load), = reference_crossings(two_pole(load_pole), 100.0, 200e6)
+    (ugf_cap, pm_cap), = reference_crossings(two_pole(cap_pole), 100.0, 200e6)
+    assert abs(pm_load - pm_cap) > 30
+    assert figures["pm_load_deg"] == pytest.approx(pm_load, abs=0.2)
+    assert figures["pm_cap_deg"] == pytest.approx(pm_cap, abs=0.2)
+    assert figures["ugf_load_mhz"] == pytest.approx(ugf_load * 1e-6, rel=0.01)
+    assert figures["ugf_cap_mhz"] == pytest.approx(ugf_cap * 1e-6, rel=0.01)
+
+
+def test_loop_bench_takes_least_margin_of_a_loop_crossing_0db_three_times(tmp_path, capsys):
+    write_loop_bench(tmp_path, notch_loop, peak_loop)
+    figures = loop_figures(tmp_path, capsys)
+    assert figures["pm_load_deg"] == pytest.approx(reference_crossings(notch_loop)[0][1], abs=0.5)
+    assert figures["pm_cap_deg"] == pytest.approx(reference_crossings(peak_loop)[-1][1], abs=0.5)
+
+
+def test_loop_bench_fails_on_missing_or_garbled_input(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.loop(str(tmp_path))
+    f, mag, phase = bode(two_pole(3e6), low=100.0, high=200e6)
+    write_table(tmp_path / "loop.txt", f, [mag, phase])
+    with pytest.raises(measure.MeasureError):
+        measure.loop(str(tmp_path))
+    assert measure.main(["measure.py", "loop", str(tmp_path)]) == 1
 
 
 # noise split
@@ -324,25 +432,86 @@ def test_thd_bench_fails_without_currents(tmp_path):
     assert measure.main(["measure.py", "thd", str(tmp_path)]) == 1
 
 
+# idle bench
+def write_idle_bench(folder, imp, imn, offset, idd=-1.5e-3, iddd=-0.1e-3, hpcs=0.901):
+    # Every column sits off its final value until 150 us, so a figure taken too early shows.
+    t = np.linspace(0, 300e-6, 601)
+    settled = lambda value: np.where(t < 150e-6, 1.5 * value, value)
+    out = hpcs + np.where(t < 150e-6, -offset - 5e-3, offset)
+    write_table(folder / "idle.txt", t, [out, np.full_like(t, hpcs), settled(idd), settled(iddd), settled(imp),
+                                         settled(imn)])
+
+
+def idle_figures(folder, capsys):
+    measure.idle(str(folder), 1.8, 1.2)
+    return {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+@pytest.mark.parametrize("imp, imn", [(0.7e-3, 0.55e-3), (0.55e-3, 0.7e-3), (0.7e-3, -0.55e-3)])
+def test_idle_standing_current_is_the_smaller_device_current(tmp_path, capsys, imp, imn):
+    write_idle_bench(tmp_path, imp, imn, 3e-3)
+    figures = idle_figures(tmp_path, capsys)
+    assert figures["iq_ma"] == pytest.approx(0.55, abs=1e-6)
+    assert figures["i_mp_ma"] == pytest.approx(abs(imp) * 1e3, abs=1e-6)
+    assert figures["i_mn_ma"] == pytest.approx(abs(imn) * 1e3, abs=1e-6)
+    assert figures["iload_ma"] == pytest.approx((abs(imp) - abs(imn)) * 1e3, abs=1e-6)
+
+
+def test_idle_power_from_both_supplies(tmp_path, capsys):
+    # 1.5 mA from 1.8 V and 0.1 mA from 1.2 V
+    write_idle_bench(tmp_path, 0.6e-3, 0.6e-3, 3e-3)
+    assert idle_figures(tmp_path, capsys)["power_mw"] == pytest.approx(2.82, abs=1e-6)
+    write_idle_bench(tmp_path, 0.6e-3, 0.6e-3, 3e-3, idd=-1e-3, iddd=-0.5e-3)
+    assert idle_figures(tmp_path, capsys)["power_mw"] == pytest.approx(2.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset", [3e-3, -2.5e-3])
+def test_idle_offset_keeps_its_sign(tmp_path, capsys, offset):
+    write_idle_bench(tmp_path, 0.6e-3, 0.6e-3, offset)
+    assert idle_figures(tmp_path, capsys)["offset_mv"] == pytest.approx(offset * 1e3, abs=1e-6)
+
+
+def test_idle_fails_on_missing_garbled_or_reversed_input(tmp_path, monkeypatch):
+    with pytest.raises(measure.MeasureError):
+        measure.idle(str(tmp_path), 1.8, 1.2)
+    write_idle_bench(tmp_path, 0.6e-3, 0.6e-3, 3e-3)
+    lines = (tmp_path / "idle.txt").read_text().splitlines()
+    (tmp_path / "idle.txt").write_text("\n".join(" ".join(line.split()[:10]) for line in lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.idle(str(tmp_path), 1.8, 1.2)
+    write_idle_bench(tmp_path, 0.6e-3, 0.6e-3, 3e-3, idd=1.5e-3, iddd=0.1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.idle(str(tmp_path), 1.8, 1.2)
+    write_idle_bench(tmp_path, 0.6e-3, 0.6e-3, 3e-3)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert measure.main(["measure.py", "idle", str(tmp_path)]) == 1
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VDIG", "1.2")
+    assert measure.main(["measure.py", "idle", str(tmp_path)]) == 0
+
+
 # whole bench
-def write_whole_bench(folder, wake_pop, sleep_pop, sleep_periods=2.0):
+def write_whole_bench(folder, wake_pop, sleep_pop, sleep_periods=2.0, tone_gain=-1.0, out_change=None,
+                      **changes):
+    # EN at 30 us, flags at 0.3 ms, unclamp at 0.6 ms, READY at 0.9 ms, tone at 1.1 ms
     ten, ttone = 30e-6, 1.1e-3
     period = 1 / FREQ
     tsleep = ttone + sleep_periods * period + 50e-6
     t = np.arange(0, tsleep + 1e-3, 0.5e-6)
     tone_on = (t >= ttone) & (t < min(ttone + 2 * period, tsleep))
     vin = 0.92 + np.where(tone_on, 0.5 * np.sin(2 * math.pi * FREQ * (t - ttone)), 0.0)
-    out = 0.88 - np.where(tone_on, 0.5 * np.sin(2 * math.pi * FREQ * (t - ttone)), 0.0)
+    out = 0.88 + tone_gain * np.where(tone_on, 0.5 * np.sin(2 * math.pi * FREQ * (t - ttone)), 0.0)
     out = out + np.where((t > 0.5e-3) & (t < tsleep), wake_pop, 0.0) + np.where(t > tsleep + 0.3e-3, sleep_pop, 0.0)
-    hpcs = np.full_like(t, 0.9)
-    en = np.where((t > ten) & (t < tsleep), 1.2, 0.0)
-    ready = np.where((t > 0.9e-3) & (t < tsleep), 1.2, 0.0)
-    unclamp = np.where((t > 0.6e-3) & (t < tsleep), 1.2, 0.0)
-    flags = np.where((t > 0.3e-3) & (t < tsleep), 1.2, 0.0)
-    idd = np.full_like(t, -1.4e-3)
-    imp = np.where(t > 0.2e-3, 0.6e-3, 0.0)
-    imn = np.where(t > 0.2e-3, 0.58e-3, 0.0)
-    write_table(folder / "whole.txt", t, [out, vin, hpcs, en, ready, unclamp, flags, flags, idd, imp, imn])
+    if out_change:
+        out = out + out_change(t)
+    high = lambda first: np.where((t > first) & (t < tsleep), 1.2, 0.0)
+    columns = {"out": out, "in": vin, "hpcs": np.full_like(t, 0.9), "en": high(ten), "ready": high(0.9e-3),
+               "unclamp": high(0.6e-3), "ready_p": high(0.3e-3), "ready_n": high(0.3e-3),
+               "idd": np.full_like(t, -1.4e-3), "imp": np.where(t > 0.2e-3, 0.6e-3, 0.0),
+               "imn": np.where(t > 0.2e-3, 0.58e-3, 0.0)}
+    for name, shape in changes.items():
+        columns[name] = shape(t)
+    write_table(folder / "whole.txt", t, [columns[name] for name in measure.WHOLE])
     (folder / "whole.params").write_text(f"ten {ten:g} ttone {ttone:g} tsleep {tsleep:g} freq {FREQ}\n")
 
 
@@ -362,6 +531,59 @@ def test_whole_bench_known_figures(tmp_path, capsys, wake_pop, sleep_pop):
     assert figures["settle_ms"] == pytest.approx(0.87, abs=0.002)
     assert figures["floor_p_ma"] == pytest.approx(0.6)
     assert figures["floor_n_start"] == 1
+
+
+def test_whole_bench_refuses_a_gain_that_does_not_invert(tmp_path, capsys):
+    write_whole_bench(tmp_path, 2e-3, 1e-3, tone_gain=-0.5)
+    assert whole_figures(tmp_path, capsys)["gain_err_db"] == pytest.approx(-6.0206, abs=0.01)
+    write_whole_bench(tmp_path, 2e-3, 1e-3, tone_gain=1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.whole(str(tmp_path), 1.2)
+    assert measure.main(["measure.py", "whole", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("held", [20e-3, -20e-3])
+def test_whole_bench_settles_on_out_after_ready(tmp_path, capsys, held):
+    # OUT is held 20 mV off until 0.95 ms, after READY, then decays with 20 us: within 5 mV 27.7 us later
+    change = lambda t: np.where(t < 0.95e-3, held, held * np.exp(-(t - 0.95e-3) / 20e-6))
+    write_whole_bench(tmp_path, 0.0, 0.0, out_change=change)
+    figures = whole_figures(tmp_path, capsys)
+    assert figures["ready_ms"] == pytest.approx(0.87, abs=0.001)
+    assert figures["settle_ms"] == pytest.approx(0.92 + 0.02 * math.log(4), abs=0.001)
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_whole_bench_misses_a_floor_reached_after_unclamp(tmp_path, capsys, side):
+    # the device carries 0.25 mA when unclamp rises at 0.6 ms and reaches 0.6 mA only at 0.8 ms
+    late = lambda t: np.where(t > 0.8e-3, 0.6e-3, np.where(t > 0.2e-3, 0.25e-3, 0.0))
+    write_whole_bench(tmp_path, 2e-3, 1e-3, **{f"im{side}": late})
+    figures = whole_figures(tmp_path, capsys)
+    other = {"p": "n", "n": "p"}[side]
+    assert figures[f"floor_{side}_ma"] == pytest.approx(0.25, abs=1e-6)
+    assert figures[f"floor_{side}_start"] == 0
+    assert figures[f"floor_{other}_start"] == 1
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_whole_bench_reads_the_floor_as_unclamp_rises(tmp_path, capsys, side):
+    # at the floor when unclamp rises, then 0.3 mA from 2 ms until EN falls
+    sags = lambda t: np.where(t > 2e-3, 0.3e-3, np.where(t > 0.2e-3, 0.6e-3, 0.0))
+    write_whole_bench(tmp_path, 2e-3, 1e-3, **{f"im{side}": sags})
+    figures = whole_figures(tmp_path, capsys)
+    assert figures[f"floor_{side}_ma"] == pytest.approx(0.6, abs=1e-6)
+    assert figures[f"floor_{side}_start"] == 1
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_whole_bench_misses_a_floor_without_its_flag(tmp_path, capsys, side):
+    # the flag never rises, then rises only after unclamp
+    flag = f"ready_{side}"
+    write_whole_bench(tmp_path, 2e-3, 1e-3, **{flag: lambda t: np.zeros_like(t)})
+    assert whole_figures(tmp_path, capsys)[f"floor_{side}_start"] == 0
+    write_whole_bench(tmp_path, 2e-3, 1e-3, **{flag: lambda t: np.where((t > 0.7e-3) & (t < 2.5e-3), 1.2, 0.0)})
+    figures = whole_figures(tmp_path, capsys)
+    assert figures[f"floor_{side}_ma"] == pytest.approx({"p": 0.6, "n": 0.58}[side], abs=1e-6)
+    assert figures[f"floor_{side}_start"] == 0
 
 
 def test_whole_bench_early_sleep_skips_gain(tmp_path, capsys):
