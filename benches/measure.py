@@ -503,8 +503,40 @@ NOISE_PARTS = ("flicker", "ibd", "ibs", "idid", "ididedge", "igd", "igig", "igs"
                "rbulk", "rdrain", "rgate", "rjund", "rjuns", "rsource", "rwell")
 
 
+# noise band, from 20 Hz to 24 kHz or a little wider
+NOISE_BAND = (20.0, 24e3)
+
+
+def noise_band(folder):
+    """Lowest and highest frequency of the noise sweep, which must cover the band."""
+    path = os.path.join(folder, "noise_band.txt")
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    band = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if len(fields) == 3 and fields[1] == "=" and fields[0] in ("band_low", "band_high"):
+                try:
+                    band[fields[0]] = float(fields[2])
+                except ValueError:
+                    raise MeasureError(f"{path}:{number}: unparsed value")
+    if set(band) != {"band_low", "band_high"}:
+        raise MeasureError(f"{path}: band_low or band_high missing")
+    low, high = band["band_low"], band["band_high"]
+    if low > NOISE_BAND[0] or high < NOISE_BAND[1]:
+        raise MeasureError(f"noise sweep {low:g} to {high:g} Hz does not cover "
+                           f"{NOISE_BAND[0]:g} to {NOISE_BAND[1]:g} Hz")
+    if low < 0.9 * NOISE_BAND[0] or high > 1.1 * NOISE_BAND[1]:
+        raise MeasureError(f"noise sweep {low:g} to {high:g} Hz runs well outside the band")
+    return low, high
+
+
 def noise(folder):
     """Input-referred noise in uVrms, and each block's share in uV^2."""
+    low, high = noise_band(folder)
+    print(f"band_low_hz = {low:.6g}")
+    print(f"band_high_hz = {high:.6g}")
     path = os.path.join(folder, "noise.txt")
     if not os.path.isfile(path):
         raise MeasureError(f"missing data file {path}")

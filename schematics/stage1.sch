@@ -26,13 +26,13 @@ C {lab_pin.sym} -20 160 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 20 190 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 20 160 0 1 {name=l8 lab=VDD}
 T {tail 120 uA, 12 units, 0.3 V left at ss 1.7 V} 90 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=Ma l=4u w=2500u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=Ma l=4u w=3500u ng=70 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} -20 320 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 350 0 1 {name=l11 lab=fa}
 C {lab_pin.sym} 20 320 0 1 {name=l12 lab=tail}
-T {10000 um2 for flicker noise, weak inversion for gm1 1.6 mS} 90 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=Mb l=4u w=2500u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {14000 um2 for flicker noise to 24 kHz, weak inversion for gm1 1.6 mS} 90 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=Mb l=4u w=3500u ng=70 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} -20 480 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 20 510 0 1 {name=l15 lab=fb}

@@ -348,6 +348,28 @@ def test_loop_bench_fails_on_missing_or_garbled_input(tmp_path):
 
 
 # noise split
+def write_band(folder, low, high):
+    (folder / "noise_band.txt").write_text(f"band_low = {low:e}\nband_high = {high:e}\n")
+
+
+# A sweep that stops at 22.96 kHz, one from 25 Hz, or one far past the band is refused.
+@pytest.mark.parametrize("low, high", [(20.0, 22963.0), (25.0, 24000.8), (19.963, 240000.0), (2.0, 24000.8)])
+def test_noise_refuses_a_sweep_off_the_band(tmp_path, low, high):
+    (tmp_path / "noise.txt").write_text("inoise_total = 6.0e-06\n")
+    write_band(tmp_path, low, high)
+    with pytest.raises(measure.MeasureError):
+        measure.noise(str(tmp_path))
+
+
+def test_noise_needs_its_band(tmp_path):
+    (tmp_path / "noise.txt").write_text("inoise_total = 6.0e-06\n")
+    with pytest.raises(measure.MeasureError):
+        measure.noise(str(tmp_path))
+    (tmp_path / "noise_band.txt").write_text("band_low = 19.963\nband_high = lots\n")
+    with pytest.raises(measure.MeasureError):
+        measure.noise(str(tmp_path))
+
+
 def test_noise_groups_devices_by_block(tmp_path, capsys):
     lines = [
         "inoise_total = 6.000000e-06",
@@ -358,6 +380,7 @@ def test_noise_groups_devices_by_block(tmp_path, capsys):
         "onoise_total = 5.000000e-06",
     ]
     (tmp_path / "noise.txt").write_text("\n".join(lines) + "\n")
+    write_band(tmp_path, 19.963, 24000.8)
     measure.noise(str(tmp_path))
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["vin_uv"]) == pytest.approx(6.0)
@@ -366,6 +389,7 @@ def test_noise_groups_devices_by_block(tmp_path, capsys):
 
 
 def test_noise_needs_total(tmp_path):
+    write_band(tmp_path, 19.963, 24000.8)
     (tmp_path / "noise.txt").write_text("inoise_total_n.xdut.xs1.xma.nsg13_lv_pmos = 2e-06\n")
     with pytest.raises(measure.MeasureError):
         measure.noise(str(tmp_path))
