@@ -64,18 +64,20 @@ def plot_thd(folder, output, label):
     audio = total_db(levels[orders * frequency <= 24e3])
     print(f"thd: fundamental {fundamental * 2:.4g} Vpp, THD {every:.2f} dB, to 24 kHz {audio:.2f} dB")
 
-    shown = orders <= 40
     figure, axes = new_figure(1)
-    axes.vlines(orders[shown] * frequency / 1e3, -160, levels[shown], color="C0", linewidth=2)
-    axes.plot(orders[shown] * frequency / 1e3, levels[shown], "o", color="C0", markersize=3)
+    odd = orders % 2 == 1
+    harmonics = orders * frequency / 1e3
+    axes.semilogx(harmonics[odd], levels[odd], "o", color="C0", markersize=2, label="odd")
+    axes.semilogx(harmonics[~odd], levels[~odd], "o", color="C1", markersize=2, label="even")
     axes.axvline(24, color="0.5", linestyle="--", linewidth=1)
-    axes.text(24.5, -62, "24 kHz", color="0.4", fontsize=8)
-    axes.set_ylim(-140, -60)
-    axes.set_xlim(0, 41 * frequency / 1e3)
+    axes.text(25, -65, "24 kHz", color="0.4", fontsize=8)
+    axes.set_ylim(-160, -60)
+    axes.set_xlim(harmonics[0] / 1.2, harmonics[-1] * 1.2)
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("harmonic (dBc)")
-    axes.set_title(f"OUT at {fundamental * 2:.2f} Vpp, 1093.75 Hz: THD {every:.1f} dB, "
-                   f"{audio:.1f} dB to 24 kHz", fontsize=9)
+    axes.legend(fontsize=8, loc="lower left", markerscale=2)
+    axes.set_title(f"OUT at {fundamental * 2:.2f} Vpp, 1093.75 Hz: THD {every:.1f} dB over "
+                   f"{len(orders)} harmonics, {audio:.1f} dB to 24 kHz", fontsize=9)
     finish(figure, output, label)
 
 
@@ -136,18 +138,79 @@ def integrated_rms(frequency, density):
     return math.sqrt(float(np.sum((power[1:] + power[:-1]) * np.diff(frequency)) / 2))
 
 
-def plot_noise(path, output, label):
-    frequency, density = noise_density(path)
+def inoise_total(path):
+    """inoise_total in Vrms from the totals that the noise bench prints."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    for number, line in enumerate(open(path), 1):
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "inoise_total" and fields[1] == "=":
+            try:
+                return float(fields[2])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: unparsed value")
+    raise MeasureError(f"{path}: no inoise_total")
+
+
+# The rerun must reproduce the kept total, and the density's own integral may differ
+# from ngspice's by the trapezoid rule on 50 points a decade.
+RERUN_SHARE = 1e-3
+INTEGRAL_SHARE = 0.03
+
+
+def held_to(frequency, density, stop):
+    """RMS from the first point to stop, with the last density held flat past the sweep."""
+    if stop < frequency[-1]:
+        raise MeasureError(f"{stop:g} Hz lies inside the sweep")
+    power = integrated_rms(frequency, density) ** 2 + density[-1] ** 2 * (stop - frequency[-1])
+    return math.sqrt(power)
+
+
+def plot_noise(run, output, label):
+    bench = os.path.dirname(glob_one(os.path.join(run, "noise", "*", "noise.txt")))
+    kept = inoise_total(os.path.join(bench, "noise.txt"))
+    rerun = inoise_total(os.path.join(run, "density", "noise.txt"))
+    if abs(rerun - kept) > RERUN_SHARE * kept:
+        raise MeasureError(f"the rerun gives {rerun * 1e6:.4g} uVrms against the kept {kept * 1e6:.4g} uVrms")
+    frequency, density = noise_density(os.path.join(run, "density", "density.txt"))
     rms = integrated_rms(frequency, density)
-    print(f"noise: {rms * 1e6:.3f} uVrms from {frequency[0]:g} to {frequency[-1]:g} Hz")
+    print(f"noise: {rms * 1e6:.3f} uVrms from the density, {kept * 1e6:.3f} uVrms in the run")
+    if abs(rms - kept) > INTEGRAL_SHARE * kept:
+        raise MeasureError("the density does not integrate to the run's total")
+    temperature = deck_temp(os.path.join(bench, "run.sp"))
+
+    # The sweep's last point can fall short of 24 kHz, so give the band's figure too.
+    if frequency[-1] < 24e3:
+        print(f"noise: the sweep ends at {frequency[-1]:.6g} Hz; with its last density held to 24 kHz, "
+              f"{held_to(frequency, density, 24e3) * 1e6:.3f} uVrms")
+
     figure, axes = new_figure(1)
     axes.loglog(frequency, density * 1e9, color="C0")
     axes.set_xlim(frequency[0], frequency[-1])
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/√Hz)")
     axes.grid(True, which="both", color="0.9")
-    axes.set_title(f"Input-referred, 85 °C: {rms * 1e6:.2f} µVrms from 20 Hz to 24 kHz", fontsize=9)
-    finish(figure, output, label)
+    axes.set_title(f"Input-referred at {temperature:g} °C: {kept * 1e6:.2f} µVrms from "
+                   f"{frequency[0]:g} Hz to {frequency[-1] / 1e3:.2f} kHz", fontsize=9)
+    finish(figure, output, label + ", spectrum by scripts/noise_density.sh")
+
+
+def glob_one(pattern):
+    import glob
+    found = sorted(glob.glob(pattern))
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} files match {pattern}, not one")
+    return found[0]
+
+
+def deck_temp(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing deck {path}")
+    for line in open(path):
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".temp":
+            return float(fields[1])
+    raise MeasureError(f"{path} sets no .temp")
 
 
 # wake and power-down
@@ -199,13 +262,17 @@ def plot_whole(folder, output, label):
     panels[2].set_ylabel("logic (V)")
     panels[2].legend(fontsize=8, loc="center right")
     panels[3].semilogy(t, np.maximum(-table["idd"], 1e-9) * 1e3, color="C3", linewidth=0.8)
-    panels[3].set_ylabel("I(VDD)\n(mA)")
+    panels[3].set_ylabel("VDD current\n(mA)")
     panels[3].set_ylim(1e-6, 100)
     panels[3].set_xlabel("time from EN rising (ms)")
+    marks = {"unclamp": "unclamp", "ready": "READY", "en_fall": "EN low", "asleep": "under 1 µA"}
     for axes in panels:
         axes.set_xlim(t[0], t[-1])
-        for name in ("ready", "en_fall", "asleep"):
+        for name in marks:
             axes.axvline((events[name] - ten) * 1e3, color="0.6", linestyle=":", linewidth=0.8)
+    for name, text in marks.items():
+        panels[0].text((events[name] - ten) * 1e3, 1.03, text, transform=panels[0].get_xaxis_transform(),
+                       fontsize=7, color="0.3", ha="center")
     finish(figure, output, label)
 
 
@@ -271,7 +338,7 @@ def main(argv):
     try:
         label = run_label(args.run)
         if args.plot == "noise":
-            plot_noise(os.path.join(args.run, "density.txt"), args.output, label)
+            plot_noise(args.run, args.output, label)
         else:
             folder = bench_folder(args.run, args.plot, args.corner)
             {"thd": plot_thd, "loop": plot_loop, "whole": plot_whole}[args.plot](folder, args.output, label)

@@ -149,18 +149,23 @@ def worst(spec, values):
 
 
 def number(value):
-    text = np.format_float_positional(value, precision=3, unique=False, fractional=False, trim="-")
+    """One decimal from 10 up, else three significant digits, with a true minus sign."""
+    if abs(value) >= 10:
+        text = f"{value:.1f}"
+    else:
+        text = np.format_float_positional(value, precision=3, unique=False, fractional=False, trim="-")
     return text.replace("-", "−")
 
 
 def limit_text(spec):
     low, high = spec.get("min"), spec.get("max")
+    bound = lambda value: f"{value:g}".replace("-", "−")  # noqa: E731
     if low is not None and high is not None:
-        text = f"within ±{number(high)}" if low == -high else f"{number(low)} to {number(high)}"
+        text = f"within ±{bound(high)}" if low == -high else f"{bound(low)} to {bound(high)}"
     elif high is not None:
-        text = f"at most {number(high)}"
+        text = f"at most {bound(high)}"
     else:
-        text = f"at least {number(low)}"
+        text = f"at least {bound(low)}"
     return text + (", stretch" if spec.get("stretch") else "")
 
 

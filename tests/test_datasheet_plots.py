@@ -206,3 +206,37 @@ def test_run_label_failed_run(tmp_path):
 def test_run_label_missing(tmp_path):
     with pytest.raises(MeasureError):
         plots.run_label(str(tmp_path))
+
+
+# noise totals
+def test_inoise_total(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text("inoise_total_v.xdut.xfb.xr1 = 2.1e-06\ninoise_total = 5.91e-06\nonoise_total = 1.2e-05\n")
+    assert plots.inoise_total(str(path)) == pytest.approx(5.91e-6)
+
+
+def test_inoise_total_garbled(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text("inoise_total = 5.9l-06\n")
+    with pytest.raises(MeasureError):
+        plots.inoise_total(str(path))
+
+
+def test_inoise_total_absent(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text("onoise_total = 1.2e-05\n")
+    with pytest.raises(MeasureError):
+        plots.inoise_total(str(path))
+
+
+def test_held_to_known_answer():
+    print("noise: a flat density held from 22.96 kHz to 24 kHz")
+    f = np.linspace(20, 22963, 300)
+    density = np.full_like(f, 35e-9)
+    assert plots.held_to(f, density, 24e3) == pytest.approx(35e-9 * math.sqrt(24e3 - 20), rel=1e-9)
+
+
+def test_held_to_inside_sweep():
+    f = np.linspace(20, 24e3, 10)
+    with pytest.raises(MeasureError):
+        plots.held_to(f, np.ones(10), 20e3)

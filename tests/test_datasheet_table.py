@@ -133,3 +133,11 @@ def test_view_extracted(tmp_path):
 def test_view_without_cells(tmp_path):
     with pytest.raises(table.TableError):
         table.check_view(str(tmp_path), "schematic")
+
+
+def test_number_format():
+    assert table.number(100.11) == "100.1"
+    assert table.number(-72.407) == "−72.4"
+    assert table.number(0.60219) == "0.602"
+    assert table.number(-0.00005) == "−0.00005"
+    assert table.number(1.0) == "1"
