@@ -103,7 +103,7 @@ The noise bench writes only the integrated totals, so `scripts/noise_density.sh`
 
 ## Wake and power-down
 
-You wake the driver by raising EN with CLK running. EN passes a two-flop synchroniser, and the sequencer then steps through the wake on its own clock. Until the floor loops are up, both output gates are parked off, a clamp holds the first stage's output near the second stage's balance point, and a mute shunt at the midpoint of the input resistor holds OUT at the common. The times below are from EN rising in the whole bench at tt (extracted view), except where they follow from the sequencer's counts.
+You wake the driver by raising EN with CLK running. EN passes a two-flop synchroniser, and the sequencer then steps through the wake on its own clock. Until the floor loops are up, both output gates are parked off, a clamp holds the first stage's output near the second stage's balance point, and a mute shunt at the midpoint of the input resistor holds OUT at the common. The times below are from EN rising in the whole bench at tt on the extracted view (`signoff sim signoff/pocalm.toml whole --corner tt`, commit 062e531), except where they follow from the sequencer's counts.
 
 | Step | Starts | What happens | Time from EN at tt |
 |---|---|---|---|
@@ -119,7 +119,7 @@ READY rises 0.78, 0.82 and 0.76 ms after EN at tt, slow and fast (CI run of comm
 
 Once READY is high you may stop CLK. The sequencer holds its state without a clock, and the power-down needs none.
 
-You put the driver to sleep by lowering EN. EN reaches the analog ramps directly through its own level shifter and clears the sequencer asynchronously, so a stopped clock can neither hold the driver awake nor restart it unsequenced. RST_N low and a lost VDDD (read as EN low) do the same. The power-down mirrors the wake: the mute shunt fades back on, the clamp closes, the gate holds ramp back on, the floor references ramp down, and the bias is released once the floor ramp is under its threshold. At tt the supply current fell under 1 µA 1.16 ms after EN fell (the whole bench below). The largest change of OUT in any 20 µs was 5.09 mV in that run, against the 10 mV limit, and it was set by the unmute fade of the bench's 20 mV input rest.
+You put the driver to sleep by lowering EN. EN reaches the analog ramps directly through its own level shifter and clears the sequencer asynchronously, so a stopped clock can neither hold the driver awake nor restart it unsequenced. RST_N low and a lost VDDD (read as EN low) do the same. The power-down mirrors the wake: the mute shunt fades back on, the clamp closes, the gate holds ramp back on, the floor references ramp down, and the bias is released once the floor ramp is under its threshold. In the same run the supply current fell under 1 µA 1.16 ms after EN fell. The largest change of OUT in any 20 µs was 5.09 mV in that run, against the 10 mV limit, and it was set by the unmute fade of the bench's 20 mV input rest.
 
 ![Wake, tone and power-down at tt](wake_waveform.png)
 
@@ -128,8 +128,8 @@ The plot shows OUT − HPCS at full scale and zoomed, EN and READY, and the VDD 
 Note these limits when you plan the sequence of the rest of your chip:
 
 - Bring IN back to the common before you lower EN. With EN falling at the peak of a 20 Hz, 1 Vpp tone, OUT moved by 62 mV in 20 µs (`make pop-en-fall-20hz`), against the 10 mV limit, because the mute shunt fades the held input in about 250 µs.
-- The sequencer does not wait for a power-down to end before it starts a new wake. Keep EN low until the power-down has ended (1.16 ms at tt, and about 1 ms at slow). A wake started earlier has not been checked for pops.
-- At slow, a 1.4 Vpp tone clips at 1.544 V. The specification asks for 1.4 Vpp at tt only.
+- The sequencer does not wait for a power-down to end before it starts a new wake. Keep EN low until the power-down has ended (1.16 ms at tt, and about 1 ms at slow as `signoff/pending` gives it). The stress bench raises EN again 0.55 ms after it fell and holds the sg13_lv pair within 1.2 V there, but no bench judges the output of such a wake for pops or settling.
+- At slow (1.7 V), OUT clips at 1.544 V with a 1.4 Vpp tone. The specification asks for 1.4 Vpp at tt only.
 
 ## Layout
 
@@ -143,7 +143,7 @@ The output stage and both floor amplifiers are drawn by Magic Tcl scripts in `la
 
 ## Sign-off status
 
-The clean-clone CI run of commit c1197f2 ended in SIGNOFF PASS for `signoff/output_stage.toml`, `signoff/floor_p.toml` and `signoff/floor_n.toml` (zero DRC errors, an LVS match and each cell's margin row), and in SIGNOFF OPEN for `signoff/pocalm.toml`. Every transistor row of the driver is met at every corner there, and the rows below stand open in `signoff/pending`.
+The clean-clone CI run of commit c1197f2 ended in SIGNOFF PASS for `signoff/output_stage.toml`, `signoff/floor_p.toml` and `signoff/floor_n.toml` (zero DRC errors, an LVS match and each cell's margin row), and in SIGNOFF OPEN for `signoff/pocalm.toml`. Every transistor row of the driver is met at every corner there, the noise row as the bench measures it (see its band under Electrical characteristics), and the items below stand open in `signoff/pending`.
 
 | Open item | Reason |
 |---|---|
