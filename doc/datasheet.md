@@ -43,7 +43,7 @@ The closed-loop gain is −1 (20 kΩ over 20 kΩ). Every figure below was simula
 
 Each row gives the specification's limit and the figure at each corner from three views of the driver:
 
-- **schematic**: every cell simulated from its schematic, the drawn output stage and floor amplifiers included. Each run was made with `signoff sim signoff/pocalm.toml BENCH --corner CORNER -j 1 --schematic` on commit 062e531, and its `cells.spice` lists every cell as a schematic.
+- **schematic**: every cell simulated from its schematic, the drawn output stage and floor amplifiers included. Each run was made with `signoff sim signoff/pocalm.toml BENCH --corner CORNER -j 1 --schematic` on commit 062e531 (the noise row with `--at temp=85`), and its `cells.spice` lists every cell as a schematic. `make datasheet-schematic-runs` makes them again.
 - **extracted**: the output stage and both floor amplifiers from their Magic extraction (capacitance only), every other cell a schematic with estimated wire loads. These figures come from the clean-clone CI run of commit c1197f2 (`signoff run signoff/pocalm.toml`), as the README's results table gives them.
 - **model**: the real-number SystemVerilog model. The model is not part of this release yet, so its cells read not run. Its figures and its plot of THD against amplitude will be added with it.
 
