@@ -45,8 +45,8 @@ module pocalm_model (
   real left_inv [0:N*N-1];
   real right [0:N*N-1];
 
-  // Step in scalars, x[n+1] = P x[n] + qin (vin[n] + vin[n+1]) + qnl inl + qos, which
-  // Icarus runs many times faster than loops over arrays
+  // Step in scalars, x[n+1] = P x[n] + qin (vin[n] + vin[n+1]) + qos + qnl (output stage
+  // injection), which Icarus runs many times faster than loops over arrays
   real x0, x1, x2, x3, x4;
   real p00, p01, p02, p03, p04, p10, p11, p12, p13, p14, p20, p21, p22, p23, p24;
   real p30, p31, p32, p33, p34, p40, p41, p42, p43, p44;
@@ -191,8 +191,8 @@ module pocalm_model (
     qin0 = left_inv[0*N+INN] * column_in; qin1 = left_inv[1*N+INN] * column_in;
     qin2 = left_inv[2*N+INN] * column_in; qin3 = left_inv[3*N+INN] * column_in;
     qin4 = left_inv[4*N+INN] * column_in;
-    qnl0 = left_inv[0*N+OUT] * h; qnl1 = left_inv[1*N+OUT] * h; qnl2 = left_inv[2*N+OUT] * h;
-    qnl3 = left_inv[3*N+OUT] * h; qnl4 = left_inv[4*N+OUT] * h;
+    qnl0 = left_inv[0*N+OUT]; qnl1 = left_inv[1*N+OUT]; qnl2 = left_inv[2*N+OUT];
+    qnl3 = left_inv[3*N+OUT]; qnl4 = left_inv[4*N+OUT];
     qos0 = left_inv[0*N+X1] * column_os; qos1 = left_inv[1*N+X1] * column_os;
     qos2 = left_inv[2*N+X1] * column_os; qos3 = left_inv[3*N+X1] * column_os;
     qos4 = left_inv[4*N+X1] * column_os;
@@ -264,7 +264,7 @@ module pocalm_model (
 
   // Integrate on the fixed step
   always begin
-    real vin_now, vin_sum, gate, inl, n0, n1, n2, n3, n4;
+    real vin_now, vin_sum, gate, inl, slope, kappa, inject, update, n0, n1, n2, n3, n4;
     #(STEP_NS);
     if (moving) begin
       step_wake();
@@ -278,15 +278,29 @@ module pocalm_model (
 
     vin_now = (vin == vin) ? vin : 0.0;
     vin_sum = vin_last + vin_now;
+
+    // The output stage's nonlinear part is linearized about the last step and solved
+    // with the step (a rank-one update of the stored inverse), because an explicit
+    // term goes unstable in the fast local loop through Cm2.
     gate = x3 > NL_GATE_MAX ? NL_GATE_MAX : (x3 < NL_GATE_MIN ? NL_GATE_MIN : x3);
     inl = -gm3_now * gate * gate *
           (NL_K2 + gate * (NL_K3 + gate * (NL_K4 + gate * (NL_K5 + gate * (NL_K6 + gate * NL_K7)))));
-    n0 = p00 * x0 + p01 * x1 + p02 * x2 + p03 * x3 + p04 * x4 + qin0 * vin_sum + qnl0 * inl + qos0;
-    n1 = p10 * x0 + p11 * x1 + p12 * x2 + p13 * x3 + p14 * x4 + qin1 * vin_sum + qnl1 * inl + qos1;
-    n2 = p20 * x0 + p21 * x1 + p22 * x2 + p23 * x3 + p24 * x4 + qin2 * vin_sum + qnl2 * inl + qos2;
-    n3 = p30 * x0 + p31 * x1 + p32 * x2 + p33 * x3 + p34 * x4 + qin3 * vin_sum + qnl3 * inl + qos3;
-    n4 = p40 * x0 + p41 * x1 + p42 * x2 + p43 * x3 + p44 * x4 + qin4 * vin_sum + qnl4 * inl + qos4;
-    x0 = n0; x1 = n1; x2 = n2; x3 = n3; x4 = n4;
+    if (x3 > NL_GATE_MAX || x3 < NL_GATE_MIN) slope = 0.0;
+    else slope = gate * (2.0 * NL_K2 + gate * (3.0 * NL_K3 + gate * (4.0 * NL_K4 + gate * (5.0 * NL_K5 +
+                 gate * (6.0 * NL_K6 + gate * 7.0 * NL_K7)))));
+    kappa = 0.5 * h * gm3_now * slope;
+    inject = h * inl + kappa * x3;
+    n0 = p00 * x0 + p01 * x1 + p02 * x2 + p03 * x3 + p04 * x4 + qin0 * vin_sum + qos0 + qnl0 * inject;
+    n1 = p10 * x0 + p11 * x1 + p12 * x2 + p13 * x3 + p14 * x4 + qin1 * vin_sum + qos1 + qnl1 * inject;
+    n2 = p20 * x0 + p21 * x1 + p22 * x2 + p23 * x3 + p24 * x4 + qin2 * vin_sum + qos2 + qnl2 * inject;
+    n3 = p30 * x0 + p31 * x1 + p32 * x2 + p33 * x3 + p34 * x4 + qin3 * vin_sum + qos3 + qnl3 * inject;
+    n4 = p40 * x0 + p41 * x1 + p42 * x2 + p43 * x3 + p44 * x4 + qin4 * vin_sum + qos4 + qnl4 * inject;
+    update = kappa * n3 / (1.0 + kappa * qnl3);
+    x0 = n0 - qnl0 * update;
+    x1 = n1 - qnl1 * update;
+    x2 = n2 - qnl2 * update;
+    x3 = n3 - qnl3 * update;
+    x4 = n4 - qnl4 * update;
     vin_last = vin_now;
 
     vout = x4;
