@@ -34,7 +34,7 @@ def read_sums(path):
     if not os.path.isfile(path):
         raise MeasureError(f"missing {path}")
     fields = open(path).read().split()
-    names = ["frequency", "vpp", "steps", "sum", "sum_squares", "sum_sin", "sum_cos"]
+    names = ["frequency", "vpp", "steps", "sum", "sum_squares", "sum_sin", "sum_cos", "residual_squares"]
     if len(fields) != 2 * len(names) or fields[0::2] != names:
         raise MeasureError(f"{path}: garbled")
     try:
@@ -48,7 +48,9 @@ def read_sums(path):
 
 def thd_from_sums(sums):
     """THD in dB over one whole period: the residual after the mean and the fundamental,
-    which holds every harmonic that the step resolves."""
+    which holds every harmonic that the step resolves. The residual is summed about the
+    mean and fundamental of the period before, and must agree with the one left in this
+    period's plain sums wherever those resolve it."""
     count = sums["steps"]
     mean = sums["sum"] / count
     sine = 2 * sums["sum_sin"] / count
@@ -56,9 +58,12 @@ def thd_from_sums(sums):
     fundamental = (sine ** 2 + cosine ** 2) / 2
     if fundamental < 1e-12:
         raise MeasureError("no fundamental")
-    residual = sums["sum_squares"] / count - mean ** 2 - fundamental
-    if residual <= fundamental * 1e-14:
-        raise MeasureError("the residual is under the sums' rounding, so THD is not resolved")
+    residual = sums["residual_squares"] / count
+    if residual <= fundamental * 1e-24:
+        raise MeasureError("the residual is under -240 dB, below what double arithmetic resolves")
+    plain = sums["sum_squares"] / count - mean ** 2 - fundamental
+    if plain > fundamental * 1e-10 and abs(plain - residual) > 0.01 * plain:
+        raise MeasureError("the residual sum disagrees with the plain sums, so the tone is not periodic")
     return 10 * math.log10(residual / fundamental)
 
 

@@ -21,7 +21,8 @@ module model_thd_tb;
 
   localparam real TWO_PI = 6.283185307179586;
 
-  real sum, sum_squares, sum_sin, sum_cos;
+  real sum, sum_squares, sum_sin, sum_cos, residual_squares;
+  real mean = 0.0, sine = 0.0, cosine = 0.0;
   longint count = 0;
   int every, sample_file;
   logic playing = 1'b0, summing = 1'b0;
@@ -43,6 +44,7 @@ module model_thd_tb;
         sum_squares = sum_squares + dut.vout * dut.vout;
         sum_sin = sum_sin + dut.vout * $sin(phase);
         sum_cos = sum_cos + dut.vout * $cos(phase);
+        residual_squares = residual_squares + (dut.vout - mean - sine * $sin(phase) - cosine * $cos(phase)) ** 2;
         if (count % every == 0) $fwrite(sample_file, "%.12e\n", dut.vout);
         count = count + 1;
       end
@@ -69,17 +71,23 @@ module model_thd_tb;
     playing = 1'b1;
     #(SETTLE_NS < period_ns ? SETTLE_NS : period_ns);
 
-    // one whole period from a step boundary
-    sample_file = $fopen(samples_path, "w");
-    sum = 0.0; sum_squares = 0.0; sum_sin = 0.0; sum_cos = 0.0;
-    count = 0;
-    summing = 1'b1;
-    wait (count == $rtoi($floor(steps + 0.5)));
-    summing = 1'b0;
-    $fclose(sample_file);
+    // Take the mean and fundamental over one whole period, then sum the squared residual
+    // about them over the next, which resolves far below the rounding of one sum of squares.
+    for (int pass = 0; pass < 2; pass++) begin
+      sample_file = $fopen(samples_path, "w");
+      sum = 0.0; sum_squares = 0.0; sum_sin = 0.0; sum_cos = 0.0; residual_squares = 0.0;
+      count = 0;
+      summing = 1'b1;
+      wait (count == $rtoi($floor(steps + 0.5)));
+      summing = 1'b0;
+      $fclose(sample_file);
+      mean = sum / count;
+      sine = 2.0 * sum_sin / count;
+      cosine = 2.0 * sum_cos / count;
+    end
     sample_file = $fopen(sums_path, "w");
-    $fwrite(sample_file, "frequency %.12e vpp %.12e steps %0d sum %.17e sum_squares %.17e sum_sin %.17e sum_cos %.17e\n",
-            FREQUENCY, VPP, count, sum, sum_squares, sum_sin, sum_cos);
+    $fwrite(sample_file, "frequency %.12e vpp %.12e steps %0d sum %.17e sum_squares %.17e sum_sin %.17e sum_cos %.17e residual_squares %.17e\n",
+            FREQUENCY, VPP, count, sum, sum_squares, sum_sin, sum_cos, residual_squares);
     $fclose(sample_file);
     $display("model_thd_tb: %g Hz, %g Vpp, %0d steps of %g ns", FREQUENCY, VPP, count, STEP_NS);
     $finish;

@@ -14,7 +14,7 @@ build/model/model_open_loop.vvp: $(MODEL_SOURCES) benches/model_open_loop_tb.sv
 	@mkdir -p build/model
 	iverilog -g2012 -Wall -I model -s model_open_loop_tb -o $@ model/pocalm_model.sv benches/model_open_loop_tb.sv
 
-build/model/model_wake.vvp: $(MODEL_SOURCES) $(RTL_SOURCES) benches/model_wake_tb.sv
+build/model/model_wake.vvp: $(MODEL_SOURCES) rtl/sequencer.sv benches/model_wake_tb.sv
 	@mkdir -p build/model
 	iverilog -g2012 -Wall -I model -s model_wake_tb -o $@ $(RTL_SOURCES) model/pocalm_model.sv benches/model_wake_tb.sv
 
@@ -42,7 +42,7 @@ model-thd: $(MODEL_RUNS)/params_tt/pocalm_model_params.svh benches/model_thd_tb.
 	exit $$failed
 
 # wake and power-down through the sequencer at every corner
-model-wake: model-bench-corners benches/model_wake_tb.sv benches/model_records.py $(RTL_SOURCES)
+model-wake: model-bench-corners benches/model_wake_tb.sv benches/model_records.py rtl/sequencer.sv
 	@failed=0; rm -f $(MODEL_RUNS)/wake.new; \
 	for corner in $(MODEL_CORNERS); do \
 	  python3 benches/model_records.py wake $(MODEL_RUNS)/params_$$corner $(MODEL_RUNS)/wake $$corner \

@@ -16,9 +16,12 @@ from measure import MeasureError  # noqa: E402
 def tone_sums(samples):
     count = len(samples)
     phase = 2 * math.pi * np.arange(count) / count
-    return {"frequency": 1e3, "vpp": 1.0, "steps": float(count), "sum": float(np.sum(samples)),
+    sums = {"frequency": 1e3, "vpp": 1.0, "steps": float(count), "sum": float(np.sum(samples)),
             "sum_squares": float(np.sum(samples ** 2)), "sum_sin": float(np.sum(samples * np.sin(phase))),
             "sum_cos": float(np.sum(samples * np.cos(phase)))}
+    fitted = sums["sum"] / count + 2 * (sums["sum_sin"] * np.sin(phase) + sums["sum_cos"] * np.cos(phase)) / count
+    sums["residual_squares"] = float(np.sum((samples - fitted) ** 2))
+    return sums
 
 
 def tone(count, harmonics, offset=0.0):
@@ -41,6 +44,14 @@ def test_thd_from_sums_counts_every_harmonic():
     samples = tone(8192, {900: 5e-3})
     assert mr.thd_from_sums(tone_sums(samples)) == pytest.approx(-40.0, abs=0.01)
     assert mr.thd_band_db(samples + tone(8192, {3: 5e-4}) - tone(8192, {}), 1e3) == pytest.approx(-60.0, abs=0.01)
+
+
+def test_thd_from_sums_refuses_a_drifting_tone():
+    print("THD: a residual sum far from the plain sums' residual is refused")
+    sums = tone_sums(tone(4096, {3: 5e-3}))
+    sums["residual_squares"] *= 4
+    with pytest.raises(MeasureError):
+        mr.thd_from_sums(sums)
 
 
 def test_thd_from_sums_refuses_a_pure_tone():
@@ -68,12 +79,12 @@ def test_tone_step_divides_the_period():
 
 def test_read_sums_and_samples(tmp_path):
     path = tmp_path / "case.sums"
-    path.write_text("frequency 1e3 vpp 1 steps 4096 sum 0 sum_squares 512 sum_sin 1024 sum_cos 0\n")
+    path.write_text("frequency 1e3 vpp 1 steps 4096 sum 0 sum_squares 512 sum_sin 1024 sum_cos 0 residual_squares 1e-9\n")
     assert mr.read_sums(str(path))["steps"] == 4096
-    path.write_text("frequency 1e3 vpp 1 steps 4096 sum 0 sum_squares 512 sum_sin 1024\n")
+    path.write_text("frequency 1e3 vpp 1 steps 4096 sum 0 sum_squares 512 sum_sin 1024 sum_cos 0\n")
     with pytest.raises(MeasureError):
         mr.read_sums(str(path))
-    path.write_text("frequency 1e3 vpp 1 steps 4096 sum x sum_squares 512 sum_sin 1024 sum_cos 0\n")
+    path.write_text("frequency 1e3 vpp 1 steps 4096 sum x sum_squares 512 sum_sin 1024 sum_cos 0 residual_squares 0\n")
     with pytest.raises(MeasureError):
         mr.read_sums(str(path))
     with pytest.raises(MeasureError):
