@@ -54,7 +54,6 @@ module pocalm_model (
 
   // Wake states, each from 0 to 1
   real bias_level, floor_level, hold_level, clamp_level, mute_level;
-  real built_bias, built_floor, built_hold, built_clamp, built_mute;
   real last_build_ns;
   logic moving;
 
@@ -162,11 +161,6 @@ module pocalm_model (
         end
     end
 
-    built_bias = bias_level;
-    built_floor = floor_level;
-    built_hold = hold_level;
-    built_clamp = clamp_level;
-    built_mute = mute_level;
     last_build_ns = $realtime;
     scalar_step();
   endtask
