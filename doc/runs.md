@@ -147,7 +147,7 @@ The planted fault `tests/faults/long_stage1_cascodes.patch` draws stage1's foldi
 
 ### Distortion
 
-`make model-thd` runs the model bench at tt, then plays each tone through the model with those parameters on a step that divides the period into a whole multiple of 8192 samples (at most 20 ns). THD is the residual after the mean and the fundamental over one whole period, summed about the previous period's fundamental, so it holds every harmonic that the step resolves. The figure to 24 kHz sums the harmonics of the 8192 samples. The amplitude sweep is also written to `build/model_thd_amplitude.csv` (vpp, thd_db). These records ran on commit 38dbf63 with the parameters of the tt run above. Every case completed.
+`make model-thd` runs the model bench at tt, then plays each tone through the model with those parameters on a step that divides the period into a whole multiple of 8192 samples (at most 20 ns). THD is the residual after the mean and the fundamental over one whole period, summed about the previous period's fundamental, so it holds every harmonic that the step resolves. The figure to 24 kHz sums the harmonics of the 8192 samples. The amplitude sweep is also written to `build/model_thd_amplitude.csv` (vpp, thd_db). These records ran on commit 38dbf63 with the parameters of the tt run above. Every case completed. A first run on commit f96b3a7 took the residual from one period's plain sum of squares, which rounds near −140 dB, and failed at 50 and 200 Hz for that reason, so the residual is now summed about the previous period's fundamental.
 
 | Vpp at 1093.75 Hz | 0.1 | 0.2 | 0.4 | 0.6 | 0.8 | 1.0 | 1.2 | 1.3 | 1.4 |
 |---|---|---|---|---|---|---|---|---|---|
