@@ -17,6 +17,7 @@ module seq_tb;
   localparam real ASLEEP_A = 1e-6;
   localparam real AWAKE_MIN_A = 0.7e-3;
   localparam real AWAKE_MAX_A = 2.8e-3;
+  localparam real LOAD_OHM = 16.0;
   localparam real GAIN_TOLERANCE = 0.05;
   localparam real STEP_LIMIT_V = 50e-3;
   localparam real FLAG_MIN_NS = 50e3;
@@ -228,7 +229,7 @@ module seq_tb;
 
   // Measure the gain over two periods of the tone, sampled every microsecond
   task automatic check_awake(input string label);
-    real product = 0.0, power = 0.0, gain;
+    real product = 0.0, power = 0.0, gain, standing;
     for (int t = 0; t < 2000; t++) begin
       #(PERIOD);
       product += vout * vin;
@@ -237,8 +238,11 @@ module seq_tb;
     gain = power > 0.0 ? product / power : 0.0;
     check($sformatf("%s: gain %.4f within 5 %% of -1", label, gain),
           gain < -1.0 + GAIN_TOLERANCE && gain > -1.0 - GAIN_TOLERANCE);
-    check($sformatf("%s: supply current %.3f mA awake", label, idd * 1e3),
-          idd > AWAKE_MIN_A && idd < AWAKE_MAX_A);
+    // Judge the standing part alone, because VDD also sources the load current on
+    // the positive half of the tone.
+    standing = idd - (vout > 0.0 ? vout / LOAD_OHM : 0.0);
+    check($sformatf("%s: standing supply current %.3f mA awake", label, standing * 1e3),
+          standing > AWAKE_MIN_A && standing < AWAKE_MAX_A);
     check_outputs($sformatf("%s: still awake", label), 6'b111111);
   endtask
 

@@ -19,7 +19,7 @@ or through signoff, which keeps each run in its own folder under `build/signoff/
 | Test | What must hold |
 |---|---|
 | reset | every sequencer output and both floor flags are known and low, and the model draws under 1 µA |
-| wake, four times | bias_en two to three clocks after EN, floor_en 20 clocks later, both flags 50 to 500 µs after floor_en, handover 17 to 18 clocks after the later flag, unclamp 160, unmute 50 and READY 400 clocks apart, READY within 1 ms, the output at the common until unmute, then a gain of −1 within 5 % and 0.7 to 2.8 mA of supply current |
+| wake, four times | bias_en two to three clocks after EN, floor_en 20 clocks later, both flags 50 to 500 µs after floor_en, handover 17 to 18 clocks after the later flag, unclamp 160, unmute 50 and READY 400 clocks apart, READY within 1 ms, the output at the common until unmute, then a gain of −1 within 5 % and 0.7 to 2.8 mA of standing supply current (the supply current less the load current that VDD sources) |
 | power-down by EN or RST_N | every sequencer output clears at once and stays low, the output is at the common when the first floor flag falls, no output step over 50 mV in 1 µs, and after 2 ms both flags are low, the output is at the common and the supply current is under 1 µA |
 | RST_N low at the peak of a 1 Vpp tone | as for power-down, then a wake from the release of RST_N |
 | clock stopped while awake, then EN low | as for power-down, with the clock still stopped |
