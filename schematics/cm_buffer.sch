@@ -37,13 +37,13 @@ C {lab_pin.sym} 1240 0 0 0 {name=p19 lab=sink}
 C {lab_pin.sym} 1280 0 0 1 {name=p20 lab=VSS}
 C {lab_pin.sym} 1280 30 0 1 {name=p21 lab=VSS}
 T {tail 120 uA (12 x MB2), wide so it saturates under 0.12 V when cold} 1330 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 240 0 0 {name=M1 l=2u w=12000u ng=240 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 240 0 0 {name=M1 l=2u w=8000u ng=160 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=p22 lab=mirror}
 C {lab_pin.sym} -20 240 0 0 {name=p23 lab=vcb}
 C {lab_pin.sym} 20 240 0 1 {name=p24 lab=VSS}
 C {lab_pin.sym} 20 270 0 1 {name=p25 lab=tail}
-T {inverting input, 24,000 um2 for flicker to 24 kHz, weak inversion} 70 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 240 0 0 {name=M2 l=2u w=12000u ng=240 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {inverting input, 16,000 um2 for flicker, weak inversion for gm 1.3 mS} 70 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 240 0 0 {name=M2 l=2u w=8000u ng=160 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 210 0 1 {name=p26 lab=drive}
 C {lab_pin.sym} 400 240 0 0 {name=p27 lab=HPCS}
 C {lab_pin.sym} 440 240 0 1 {name=p28 lab=VSS}

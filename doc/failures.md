@@ -175,4 +175,6 @@ The stop at the wake's bias step did not recur with the extracted cells. A rerun
 At ss, 1.7 V and −20 °C the thd bench with `--at vpp=1.4` clips at 1.544 V, so THD reads −31.9 dB and MN's least share of its floor falls to zero while MP is in triode and the main loop is open. The positive peak of 1.6 V into 16 Ω needs 43.75 mA through MP with 0.1 V across it, an on-resistance of 2.3 Ω. With gp at its 0.3 V floor, MP gives about four times that at the slow corner, so the tone would need an MP about four times as wide, with four times the gate capacitance on gp and a new compensation. The specification asks for 1.4 Vpp at the typical corner only, where the share is 0.93, and at the fast corner it is 0.95. The row stays listed as least_share_1v4_slow.
 
 ## Noise integrated to 22.96 kHz
-The noise bench swept `dec 50 20 24k`, whose last point is 22.96 kHz, so the figure left out the top of the band and read 5.91 µVrms. Held to 24 kHz it read 6.01 µVrms at tt and 85 °C, over the specification's 6 µVrms. The sweep now starts at 19.963 Hz so that its last point is 24.0008 kHz, the bench writes the swept band, and the measurement refuses a sweep that does not cover 20 Hz to 24 kHz. The stage1 pair was widened from 2500 to 3500 µm a side (14,000 µm²) and the common buffer pair from 8000 to 12,000 µm a side (24,000 µm²), both for their flicker noise. Trials at tt and 85 °C on design netlists gave 5.84 µVrms with 1.5 times the stage1 sink degeneration, which also cut the sink current, 6.01 µVrms with 1.5 times the buffer's tail current, because the bias noise that reaches the buffer's skewed mirror doubled, and 5.80 µVrms with both pairs widened. The wider pairs cost about 4° of main loop margin (pm_load 96.0°, 76.0° and 104.5° at tt, slow and fast) and 6° of buffer margin (57.7°, 54.0° and 53.9°).
+The noise bench swept `dec 50 20 24k`, whose last point is 22.96 kHz, so the figure left out the top of the band and read 5.91 µVrms. Held to 24 kHz it read 6.01 µVrms at tt and 85 °C, over the specification's 6 µVrms. The sweep now starts at 19.963 Hz so that its last point is 24.0008 kHz, the bench writes the swept band, and the measurement refuses a sweep that does not cover 20 Hz to 24 kHz. The stage1 pair was widened from 2500 to 3500 µm a side (14,000 µm²) for its flicker noise, which gives 5.86 µVrms.
+
+Trials at tt and 85 °C on design netlists gave 5.84 µVrms with 1.5 times the stage1 sink degeneration, which also cut the sink current, and 6.01 µVrms with 1.5 times the common buffer's tail current, because the bias noise that reaches the buffer's skewed mirror doubled. Widening the buffer pair to 12,000 µm a side as well gave 5.80 µVrms, but cost 6° of buffer margin, and the whole bench at the slow corner then stopped on a time step 1.36 ms after EN fell, in the bias release. It ran through with a 0.7 µs step limit, and with the stage1 pair alone widened it ran through unchanged (pop 5.72 mV, settling 0.82 ms), so the buffer pair was kept at 8000 µm.
