@@ -2,7 +2,7 @@
 
 DATASHEET_RUNS := build/datasheet/runs
 DATASHEET_BENCHES := loop floor_loop buffer_loop idle thd
-DATASHEET_PLOTS := doc/thd_spectrum.png doc/loop_gain.png doc/noise_density.png doc/wake_waveform.png
+DATASHEET_PLOTS := doc/thd_spectrum.png doc/loop_gain.png doc/noise_density.png doc/wake_waveform.png doc/model_thd_amplitude.png
 
 .PHONY: datasheet-runs datasheet-schematic-runs datasheet-table datasheet-plots
 
@@ -36,3 +36,4 @@ datasheet-plots:
 	python3 scripts/datasheet_plots.py loop $(DATASHEET_RUNS)/loop-tt-extracted doc/loop_gain.png
 	python3 scripts/datasheet_plots.py noise $(DATASHEET_RUNS)/noise-tt-temp_85-extracted doc/noise_density.png
 	python3 scripts/datasheet_plots.py whole $(DATASHEET_RUNS)/whole-tt-extracted doc/wake_waveform.png
+	python3 scripts/datasheet_plots.py model_thd build/runs/model/thd doc/model_thd_amplitude.png

@@ -39,6 +39,9 @@ model-thd: $(MODEL_RUNS)/params_tt/pocalm_model_params.svh benches/model_thd_tb.
 	python3 benches/model_records.py thd-frequency $(<D) $(MODEL_RUNS)/thd > $(MODEL_RUNS)/thd_frequency.txt || failed=1; \
 	cat $(MODEL_RUNS)/thd_frequency.txt; \
 	cp $(MODEL_RUNS)/thd/thd_amplitude.csv build/model_thd_amplitude.csv || failed=1; \
+	{ echo "command = make model-thd"; echo "commit = $$(git log -1 --format=%h -- model benches spice schematics layout rtl)"; \
+	  echo "changed_sources = $$(git status --porcelain -- model benches spice schematics layout rtl | wc -l)"; \
+	  echo "exit = $$failed"; } > $(MODEL_RUNS)/thd/run.txt; \
 	exit $$failed
 
 # wake and power-down through the sequencer at every corner

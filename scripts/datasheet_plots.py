@@ -195,6 +195,41 @@ def plot_noise(run, output, label):
     finish(figure, output, label + ", spectrum by scripts/noise_density.sh")
 
 
+def amplitude_sweep(path):
+    """Amplitudes and THD in dB from the model's sweep, in rising amplitude."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    lines = [line.strip() for line in open(path) if line.strip()]
+    if not lines or lines[0] != "vpp,thd_db":
+        raise MeasureError(f"{path}: header is not vpp,thd_db")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        try:
+            rows.append((float(fields[0]), float(fields[1])))
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}:{number}: unparsed line")
+        if len(fields) != 2 or not all(math.isfinite(x) for x in rows[-1]):
+            raise MeasureError(f"{path}:{number}: unparsed line")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: too few amplitudes")
+    vpp = np.array([row[0] for row in rows])
+    if np.any(np.diff(vpp) <= 0) or vpp[0] <= 0:
+        raise MeasureError(f"{path}: amplitudes do not rise")
+    return vpp, np.array([row[1] for row in rows])
+
+
+def plot_model_thd(run, output, label):
+    vpp, thd = amplitude_sweep(os.path.join(run, "thd_amplitude.csv"))
+    figure, axes = new_figure(1)
+    axes.plot(vpp, thd, marker="o", markersize=3, color="C0")
+    axes.set_xlabel("output amplitude (Vpp)")
+    axes.set_ylabel("THD (dB)")
+    axes.grid(True, color="0.9")
+    axes.set_title("Model at tt, 1093.75 Hz: output-stage nonlinearity alone", fontsize=9)
+    finish(figure, output, label)
+
+
 def glob_one(pattern):
     import glob
     found = sorted(glob.glob(pattern))
@@ -330,7 +365,7 @@ def run_label(run):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plot", choices=("thd", "loop", "noise", "whole"))
+    parser.add_argument("plot", choices=("thd", "loop", "noise", "whole", "model_thd"))
     parser.add_argument("run", help="kept run folder, as datasheet_run.sh leaves it")
     parser.add_argument("output")
     parser.add_argument("--corner", default="tt")
@@ -339,6 +374,8 @@ def main(argv):
         label = run_label(args.run)
         if args.plot == "noise":
             plot_noise(args.run, args.output, label)
+        elif args.plot == "model_thd":
+            plot_model_thd(args.run, args.output, label)
         else:
             folder = bench_folder(args.run, args.plot, args.corner)
             {"thd": plot_thd, "loop": plot_loop, "whole": plot_whole}[args.plot](folder, args.output, label)

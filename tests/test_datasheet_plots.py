@@ -240,3 +240,26 @@ def test_held_to_inside_sweep():
     f = np.linspace(20, 24e3, 10)
     with pytest.raises(MeasureError):
         plots.held_to(f, np.ones(10), 20e3)
+
+
+# model amplitude sweep
+def test_amplitude_sweep_known_answer(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_text("vpp,thd_db\n0.1,-130.5\n0.5,-120.25\n1.4,-103.8\n")
+    vpp, thd = plots.amplitude_sweep(str(path))
+    assert list(vpp) == [0.1, 0.5, 1.4]
+    assert list(thd) == [-130.5, -120.25, -103.8]
+
+
+@pytest.mark.parametrize("text", ["", "vpp,thd\n0.1,-1\n0.2,-2\n", "vpp,thd_db\n0.1,-1\n0.2,lots\n",
+                                  "vpp,thd_db\n0.2,-1\n0.1,-2\n", "vpp,thd_db\n0.1,-1\n", "vpp,thd_db\n0.1,-1,3\n0.2,-2\n"])
+def test_amplitude_sweep_refuses_garbled(tmp_path, text):
+    path = tmp_path / "sweep.csv"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        plots.amplitude_sweep(str(path))
+
+
+def test_amplitude_sweep_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        plots.amplitude_sweep(str(tmp_path / "none.csv"))

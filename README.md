@@ -23,7 +23,7 @@ HPCS senses the common at the jack ---------------------------------------------
 
 ## Results
 
-The figures below come from a clean-clone CI run of commit c1197f2 (`.ci/run`, `signoff run` on every configuration), which took 2483 s (41 minutes) on 8 cores, against the 30 that the specification aims at. It ended in SIGNOFF PASS for `signoff/output_stage.toml`, `signoff/floor_p.toml` and `signoff/floor_n.toml` and in SIGNOFF OPEN for `signoff/pocalm.toml`, where every transistor row is met at every corner and only the model and sequencer rows, not built yet, are open. Both planted faults were caught. In the driver's benches the output stage and both floor amplifiers are simulated from their extraction (capacitance only), and every other cell is a schematic with estimated wire loads. This is the view the table gives as extracted core. Corners: tt is tt, 1.8 V, 27 °C; slow is ss, 1.7 V, −20 °C with passives at wcs; fast is ff, 1.9 V, 85 °C with passives at bcs. A figure marked open is listed in `signoff/pending` with its reason.
+The clean-clone CI run of commit f31d64b (`.ci/run`, exit 0 in 3948 s, over the specification's 30-minute aim) ended in SIGNOFF PASS for all four configurations: `signoff/pocalm.toml` (every transistor row at tt, slow and fast, model_ugf, the sequencer's bench, reset test and flow, and all three planted faults caught), `signoff/output_stage.toml`, `signoff/floor_p.toml` and `signoff/floor_n.toml`. Its full table is kept in `doc/ci_table_f31d64b.md`. The table below still holds the figures of the earlier CI run of commit c1197f2 where that run's figures were not copied yet; those of commit f31d64b differ in the rows changed by the widened stage1 pair: THD −72.6, −72.5 and −72.6 dB, pm_load 74.6° at slow, noise 5.86 µVrms to 24 kHz, lv_pair 1.167 V at slow, model_ugf 4.6 to 14.6 %, seq rows met (slack 0.348 and 0.113 ns). The project's own pending items in `signoff/pending` are still open.
 
 | Row | Specification's limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The figures below come from a clean-clone CI run of commit c1197f2 (`.ci/run`, `
 | floor loop gain at the idle point, p and n (dB) | at least 40 (plan) | 57.6, 53.7 | 55.5, 56.3 | 51.3, 50.6 | extracted core | met |
 | pm_buffer (°) | at least 45 | 63.7 | 59.7 | 60.1 | extracted core | met |
 | floor_p_start, floor_n_start | 1 | 1, 1 | 1, 1 | 1, 1 | extracted core | met |
-| noise, 20 Hz to 24 kHz at 85 °C (µVrms) | at most 6 at tt | 5.91 | | | extracted core | met |
+| noise, 20 Hz to 24 kHz at 85 °C (µVrms) | at most 6 at tt | 5.86 (f31d64b) | | | extracted core | met |
 | iq, standing current (mA) | 0.4 to 1.0 | 0.602 | 0.611 | 0.622 | extracted core | met |
 | iq_mismatch, 30 samples (mA) | 0.4 to 1.0 | 0.550 to 0.657 | 0.551 to 0.714 | 0.572 to 0.669 | extracted core | met |
 | iq mean ± 3σ over the 30 samples (mA) | inside 0.4 to 1.0 | 0.593 ± 0.090 | 0.605 ± 0.126 | 0.612 ± 0.084 | extracted core | met |
@@ -51,24 +51,24 @@ The figures below come from a clean-clone CI run of commit c1197f2 (`.ci/run`, `
 | wake_settle (ms) | at most 1 | 0.78 | 0.82 | 0.76 | extracted core | met |
 | pop, largest 20 µs max − min (mV) | at most 10 | 5.09 | 5.72 | 4.70 | extracted core | met |
 | lv_pair, states 1, 2 and 3 (V) | at most 1.2 | 0.961, 0.977, 0.961 | 1.121, 1.081, 1.121 | 0.854, 0.877, 0.854 | extracted core | met |
-| model_ugf (%) | at most 20 | | | | | not built |
-| seq_bench, seq_reset, seq_route, seq_slack_slow, seq_slack_fast | 0 | | | | | not built |
+| model_ugf (%) | at most 20 | 8.2 | 4.6 | 14.6 | model against extracted core | met (f31d64b) |
+| seq_bench, seq_reset, seq_route, seq_slack_slow, seq_slack_fast | 0 | 0, 0, 0, 0.348 ns, 0.113 ns | | | sequencer around the model, routed block | met (f31d64b) |
 
 The benches are whole (function rows, floor start, wake_settle, pop), thd, loop, floor_loop, buffer_loop, noise, idle (iq rows, power, offset), pd and stress (lv_pair, at state 1, 2 and 3). The 1.4 Vpp least-share figures come from the thd bench with `--at vpp=1.4` outside CI at slow and fast (commit 59d5bbb), and at tt from CI. At slow the 1.4 Vpp tone clips at 1.544 V, because MP would need under 0.1 V across it at 44 mA, and the specification asks for 1.4 Vpp at the typical corner only. The noise figure splits into 18.1 µV² from the four resistors, 11.6 µV² from stage1 and 4.7 µV² from cm_buffer. The floor loops' margins are the lower of the loop at the idle point (2 mV from the common) and the loop carrying 2 mA. The pop figure at every corner is set by the unmute fade of the whole bench's 20 mV input rest. With 0.5 mV, the driver's 3σ input offset, in series with stage1, the largest step is 5.22 and 4.96 mV, and with EN falling at the peak of a 20 Hz, 1 Vpp tone it is 62 mV, which is open (`make pop-offset-3sigma`, `make pop-en-fall-20hz`). The recorded runs outside CI are in `doc/runs.md`, the design review's findings in `doc/design_review.rst`, and each design failure in `doc/failures.md`.
 
 ## Set-up and use
 
-The project needs these tools on the path, all present on the build machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic and KLayout, Icarus Verilog with ngspice's `ivlng` bridge, Python 3 with NumPy, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails is on the pending list.
+The project needs these tools on the path, all present on the build machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic and KLayout, Icarus Verilog with ngspice's `ivlng` bridge, the OpenROAD flow scripts under `$FLOW_HOME` with Yosys and OpenROAD, Python 3 with NumPy, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails is on the pending list.
 
 Run the whole driver at the typical corner, which wakes it with the sequencer, plays the 1 Vpp tone and puts it back to sleep, and prints its figures:
 
     make whole
 
-Run the tests (measurement scripts and the sequencer testbench):
+Run the tests (measurement scripts, the model, the sequencer testbench and the report readers):
 
     make test
 
-The full sign-off, as CI runs it, is `signoff run` on each configuration in `signoff/`: `signoff/pocalm.toml` for the driver, and `signoff/output_stage.toml`, `signoff/floor_p.toml` and `signoff/floor_n.toml` for the drawn cells.
+The full sign-off, as CI runs it, is `signoff run` on each configuration in `signoff/`: `signoff/pocalm.toml` for the driver, the model and the sequencer, and `signoff/output_stage.toml`, `signoff/floor_p.toml` and `signoff/floor_n.toml` for the drawn cells. The user guide is `doc/datasheet.md`, and `doc/sequencer.md` describes the sequencer's bench and flow.
 
 ## Layout of the repository
 
@@ -78,10 +78,13 @@ The full sign-off, as CI runs it, is `signoff run` on each configuration in `sig
 | `spice/pocalm_analog.spice` | the analog core, all leaf cells wired together |
 | `spice/pocalm_core.spice` | the macro with the ports below, the analog core and the sequencer |
 | `rtl/sequencer.sv` | the wake sequencer |
-| `benches/` | ngspice benches, the sequencer's d_cosim hook-up and the measurement script |
+| `model/` | the real-number SystemVerilog model and its typical-corner parameters |
+| `benches/` | ngspice benches, the model and sequencer benches, the sequencer's d_cosim hook-up and the measurement scripts |
+| `flow/` | the sequencer's script for the stock OpenROAD flow, its constraints and its report reader |
 | `layout/` | Magic scripts of the drawn cells |
 | `signoff/` | the sign-off configurations, the locked limits copies and the pending list |
-| `doc/` | design review, design failures, recorded runs and layout pictures |
+| `scripts/` | the datasheet's plot and table scripts and the layout pictures |
+| `doc/` | datasheet, design review, design failures, recorded runs, sequencer notes and plots |
 | `tests/` | measurement tests, the sequencer testbench and the planted faults |
 
 ## Ports

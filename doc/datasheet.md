@@ -77,7 +77,7 @@ The schematic column reads not run for the whole bench at slow and fast and for 
 
 The DC figures (iq, power, offset) agree within about 2 % between the schematic and extracted views, because the extraction adds capacitance only. The mismatch spread of iq is wider on the schematic, probably because each schematic output device takes one mismatch draw where its extraction takes one for each unit device. THD at 1 Vpp is −70.9 dB at tt on the schematic against −72.4 dB extracted. On the schematic it is −70.9 and −70.4 dB at slow and fast, within 0.5 dB of the limit. The THD spectrum below shows why the figure sits near the limit in both views. For the offset the README gives only the upper end of mean ± 3σ, 0.98 mV.
 
-The noise row integrates from 20 Hz to 22.96 kHz, not to 24 kHz, because the noise bench sweeps 50 points a decade from 20 Hz and its last point below 24 kHz is 22.96 kHz. With the density of the last point (34.75 nV/√Hz, flat there) held on to 24 kHz, the extracted tt figure at 85 °C is 6.01 µVrms, just over the 6 µVrms limit (`make datasheet-plots`, from the same run as the noise plot). Read the 5.91 µVrms in the table with that in mind.
+The noise row integrates from 19.96 Hz to 24.0 kHz. An earlier bench stopped its sweep at 22.96 kHz and read 5.91 µVrms, which held to 24 kHz was 6.01 µVrms, over the limit. The stage1 pair was then widened from 2500 to 3500 µm a side for its flicker noise, and the bench now refuses a sweep that does not cover the band.
 
 ## Typical performance curves
 
