@@ -8,6 +8,7 @@ module sequencer (
     input  logic en,
     input  logic ready_p,
     input  logic ready_n,
+    input  logic asleep,
     output logic bias_en,
     output logic floor_en,
     output logic handover,
@@ -16,13 +17,13 @@ module sequencer (
     output logic ready
 );
 
-  // Wake timing in 1 us clocks
-  localparam int unsigned FLOOR_DELAY    = 20;
-  localparam int unsigned READY_FILTER   = 16;
-  localparam int unsigned HANDOVER_TIME  = 160;
-  localparam int unsigned CLAMP_RELEASE  = 50;
-  localparam int unsigned FADE           = 400;
-  localparam int unsigned READY_TIMEOUT  = 2000;
+  // Wake timing in 10 us clocks
+  localparam int unsigned FLOOR_DELAY    = 2;    // 20 us
+  localparam int unsigned READY_FILTER   = 2;    // 20 us
+  localparam int unsigned HANDOVER_TIME  = 16;   // 160 us
+  localparam int unsigned CLAMP_RELEASE  = 5;    // 50 us
+  localparam int unsigned FADE           = 30;   // 300 us
+  localparam int unsigned READY_TIMEOUT  = 200;  // 2 ms from floor_en
   localparam int unsigned COUNT_WIDTH    = $clog2(READY_TIMEOUT);
   localparam int unsigned FILTER_WIDTH   = $clog2(READY_FILTER);
 
@@ -41,6 +42,7 @@ module sequencer (
   logic [COUNT_WIDTH-1:0]   count;
   logic [FILTER_WIDTH-1:0]  ready_count;
   logic                     enable_meta, enable_sync;
+  logic                     asleep_meta, asleep_sync;
   logic                     ready_p_meta, ready_p_sync;
   logic                     ready_n_meta, ready_n_sync;
   logic                     loops_ready;
@@ -61,14 +63,18 @@ module sequencer (
     end
   end
 
-  // Synchronise floor loop flags
+  // Synchronise the analog flags
   always_ff @(posedge clk or negedge release_n) begin
     if (!release_n) begin
+      asleep_meta  <= 1'b0;
+      asleep_sync  <= 1'b0;
       ready_p_meta <= 1'b0;
       ready_p_sync <= 1'b0;
       ready_n_meta <= 1'b0;
       ready_n_sync <= 1'b0;
     end else begin
+      asleep_meta  <= asleep;
+      asleep_sync  <= asleep_meta;
       ready_p_meta <= ready_p;
       ready_p_sync <= ready_p_meta;
       ready_n_meta <= ready_n;
@@ -94,9 +100,11 @@ module sequencer (
       count <= count + 1'b1;
 
       case (state)
+        // EN back high during an analog power-down waits here for ASLEEP, so a
+        // new wake never starts on half-released bias and floor references.
         OFF: begin
           count <= '0;
-          if (enable_sync) begin
+          if (enable_sync && asleep_sync) begin
             bias_en <= 1'b1;
             state   <= BIAS;
           end
