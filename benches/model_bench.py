@@ -546,7 +546,8 @@ PARAMETER_ORDER = ["GM1", "G1", "C1", "GM2", "G2", "C2", "GM3", "G3", "C3", "CM1
 DESIGN = [("RLOAD", 16.0), ("CLOAD", 100e-12), ("G_CLAMP", 1 / 90e3), ("G_CLAMP_HOLD", 1 / 6e3),
           ("G_HOLD", 1e-4), ("G_MUTE_ON", 0.05), ("MUTE_DECADES", 8.0),
           ("T_BIAS_US", 10.0), ("T_FLOOR_US", 150.0), ("T_HOLD_US", 130.0), ("T_CLAMP_US", 50.0),
-          ("T_MUTE_US", 250.0), ("T_MUTE_ON_US", 250.0), ("READY_LEVEL", 0.8), ("RELEASE_LEVEL", 0.05),
+          ("T_MUTE_US", 250.0), ("T_SLEEP_FADE_US", 2000.0), ("T_SLEEP_US", 3000.0), ("READY_LEVEL", 0.8),
+          ("RELEASE_LEVEL", 0.05),
           ("REBUILD_NS", 100.0)]
 
 

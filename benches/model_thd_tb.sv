@@ -14,7 +14,7 @@ module model_thd_tb;
 
   logic wake = 1'b1, bias_en = 1'b1, floor_en = 1'b1, handover = 1'b1, unclamp = 1'b1, unmute = 1'b1;
   real vin = 0.0;
-  logic ready_p, ready_n;
+  logic ready_p, ready_n, asleep;
   real vout, idd;
 
   pocalm_model #(.STEP_NS(STEP_NS)) dut (.*);

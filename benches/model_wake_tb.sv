@@ -6,25 +6,25 @@ module model_wake_tb;
 
   parameter real EN_RISE_NS = 20e3;
   parameter real EN_FALL_NS = 1520e3;
-  parameter real STOP_NS = 3520e3;
+  parameter real STOP_NS = 5020e3;
   parameter real REST_V = 20e-3;
 
   logic clk = 1'b0, rst_n = 1'b0, en = 1'b0;
   logic bias_en, floor_en, handover, unclamp, unmute, ready;
-  logic ready_p, ready_n;
+  logic ready_p, ready_n, asleep;
   real vin = REST_V;
   real vout, idd;
   string out_path;
   int out_file;
 
-  sequencer sequencer (.clk, .rst_n, .en, .ready_p, .ready_n, .bias_en, .floor_en, .handover, .unclamp,
+  sequencer sequencer (.clk, .rst_n, .en, .ready_p, .ready_n, .asleep, .bias_en, .floor_en, .handover, .unclamp,
                        .unmute, .ready);
 
   pocalm_model dut (.wake(en), .bias_en, .floor_en, .handover, .unclamp, .unmute, .vin, .ready_p, .ready_n,
-                    .vout, .idd);
+                    .asleep, .vout, .idd);
 
-  // 1 MHz clock
-  always #500 clk = ~clk;
+  // 100 kHz clock
+  always #5000 clk = ~clk;
 
   // Write every model step, half a step after it
   initial begin
@@ -44,7 +44,7 @@ module model_wake_tb;
     #(EN_FALL_NS - EN_RISE_NS) en = 1'b0;
     #(STOP_NS - EN_FALL_NS);
     $fclose(out_file);
-    $display("model_wake_tb: done, READY %0d, idd %g A", ready, idd);
+    $display("model_wake_tb: done, READY %0d, ASLEEP %0d, idd %g A", ready, asleep, idd);
     $finish;
   end
 

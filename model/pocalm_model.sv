@@ -12,6 +12,7 @@ module pocalm_model (
     input  real  vin,
     output logic ready_p,
     output logic ready_n,
+    output logic asleep,
     output real  vout,
     output real  idd
 );
@@ -54,6 +55,12 @@ module pocalm_model (
 
   // Wake states, each from 0 to 1
   real bias_level, floor_level, hold_level, clamp_level, mute_level;
+  logic powering_down;
+
+  // The floor references fall in whatever the power-down leaves after the fade, the
+  // clamp and the holds, and the bias is released inside their last 5 %.
+  localparam real T_FLOOR_DOWN_US = T_SLEEP_US - T_SLEEP_FADE_US - T_CLAMP_US - T_HOLD_US;
+  localparam real G_MIDPOINT = 1.0 / RIN1 + 1.0 / RIN2;
   real last_build_ns;
   logic moving;
 
@@ -88,10 +95,25 @@ module pocalm_model (
     gm3_now = GM3 * floor_level;
     g2_now = G2 + G_HOLD * hold_level;
     gclamp_now = G_CLAMP * clamp_level + G_CLAMP_HOLD * hold_level;
-    // The shunt is a MOS device in weak inversion, so its conductance is exponential in its gate ramp.
-    if (mute_level <= 0.0) gmute_now = 0.0;
-    else gmute_now = G_MUTE_ON * (10.0 ** (MUTE_DECADES * (mute_level - 1.0)));
+    gmute_now = shunt(mute_level, powering_down);
   endtask
+
+  // Shunt conductance from its ramp. The unmute fade is a MOS device in weak inversion,
+  // exponential in its gate ramp. The power-down fade follows G = Gmid u / (1 - u), which
+  // scales OUT by 1 - u, so OUT falls evenly over T_SLEEP_FADE_US.
+  function real shunt(real level, logic down);
+    if (down) return (level >= 1.0 || G_MIDPOINT * level >= G_MUTE_ON * (1.0 - level)) ? G_MUTE_ON :
+                     G_MIDPOINT * level / (1.0 - level);
+    if (level <= 0.0) return 0.0;
+    return G_MUTE_ON * (10.0 ** (MUTE_DECADES * (level - 1.0)));
+  endfunction
+
+  // Ramp level that gives a shunt conductance under either law
+  function real shunt_level(real conductance, logic down);
+    if (down) return conductance / (conductance + G_MIDPOINT);
+    if (conductance <= 0.0) return 0.0;
+    return 1.0 + $log10(conductance / G_MUTE_ON) / MUTE_DECADES;
+  endfunction
 
   // Build the conductance matrix and invert the step's left side
   task build_step;
@@ -207,11 +229,18 @@ module pocalm_model (
   task step_wake;
     logic down;
     down = !(wake && bias_en);
+
+    // Carry the shunt's conductance across a change of direction
+    if (down != powering_down) begin
+      mute_level = shunt_level(shunt(mute_level, powering_down), down);
+      powering_down = down;
+    end
+
     if (down) begin
-      mute_level = ramp(mute_level, 1.0, T_MUTE_ON_US);
+      mute_level = ramp(mute_level, 1.0, T_SLEEP_FADE_US);
       if (mute_level >= 1.0) clamp_level = ramp(clamp_level, 1.0, T_CLAMP_US);
       if (clamp_level >= 1.0) hold_level = ramp(hold_level, 1.0, T_HOLD_US);
-      if (hold_level >= 1.0) floor_level = ramp(floor_level, 0.0, T_FLOOR_US);
+      if (hold_level >= 1.0) floor_level = ramp(floor_level, 0.0, T_FLOOR_DOWN_US);
       if (floor_level < RELEASE_LEVEL) bias_level = ramp(bias_level, 0.0, T_BIAS_US);
     end else begin
       bias_level = ramp(bias_level, 1.0, T_BIAS_US);
@@ -246,12 +275,14 @@ module pocalm_model (
     hold_level = 1.0;
     clamp_level = 1.0;
     mute_level = 1.0;
+    powering_down = 1'b1;
     vin_last = 0.0;
     vout = 0.0;
     vd = 0.0;
     idd = 0.0;
     ready_p = 1'b0;
     ready_n = 1'b0;
+    asleep = 1'b1;
     build_mass();
     build_step();
   end
@@ -303,6 +334,7 @@ module pocalm_model (
     idd = IDD_BIAS * bias_level + IQ * floor_level + (iout > 0.0 ? iout : 0.0);
     ready_p = (floor_level >= READY_LEVEL) && (bias_level >= 1.0);
     ready_n = ready_p;
+    asleep = (bias_level <= 0.0) && (floor_level <= 0.0);
   end
 
 endmodule

@@ -165,21 +165,24 @@ localparam real NL_GATE_MIN = -0.5, NL_GATE_MAX = 0.5;
 localparam real RLOAD = 16, CLOAD = 100e-12, G_CLAMP = 1.0 / 90e3, G_CLAMP_HOLD = 1.0 / 6e3, G_HOLD = 1e-4;
 localparam real G_MUTE_ON = 0.05, MUTE_DECADES = 8;
 localparam real T_BIAS_US = 10, T_FLOOR_US = 150, T_HOLD_US = 130, T_CLAMP_US = 50, T_MUTE_US = 250;
-localparam real T_MUTE_ON_US = 250, READY_LEVEL = 0.8, RELEASE_LEVEL = 0.05, REBUILD_NS = 100;
+localparam real T_SLEEP_FADE_US = 2000, T_SLEEP_US = 3000;
+localparam real READY_LEVEL = 0.8, RELEASE_LEVEL = 0.05, REBUILD_NS = 100;
 """
 
 BENCH = """`timescale 1ns / 1ps
 module model_dc_tb;
   logic wake = 1'b1, bias_en = 1'b1, floor_en = 1'b1, handover = 1'b1, unclamp = 1'b1, unmute = 1'b1;
   real vin = 0.0, vout, idd;
-  logic ready_p, ready_n;
+  logic ready_p, ready_n, asleep;
   pocalm_model dut (.*);
   initial begin
-    #300000 $display("rest %.9e %.9e %0d", vout, idd, ready_p);
+    #300000 $display("rest %.9e %.9e %0d %0d", vout, idd, ready_p, asleep);
     vin = 0.1;
     #20000 $display("step %.9e", vout);
     wake = 1'b0;
-    #1000000 $display("asleep %.9e %.9e %0d", vout, idd, ready_p);
+    #1000000 $display("fade %.9e", vout);
+    #1950000 $display("falling %.9e %0d", idd, asleep);
+    #100000 $display("asleep %.9e %.9e %0d %0d", vout, idd, ready_p, asleep);
     $finish;
   end
 endmodule
@@ -200,9 +203,17 @@ def test_model_closed_loop_gain_and_sleep(tmp_path):
     # bias and standing current, and the 1 mV offset sourced into 16 ohm
     assert idd == pytest.approx(1.4e-3 + 1e-3 / 16, rel=0.001)
     assert ready == "1"
+    assert lines["rest"][3] == "0"
     # RF / (RIN1 + RIN2) is 1, and the offset adds 1 mV
     assert float(lines["step"][0]) == pytest.approx(-0.1 + 1e-3, abs=1e-5)
+    # halfway through the power-down fade, the signal is halved and the offset sees a
+    # noise gain of 2.5
+    assert float(lines["fade"][0]) == pytest.approx(-0.05 + 2.5 * 0.5e-3, abs=3e-4)
+    # ASLEEP only at the end of the 3 ms power-down, with the bias still drawn 50 us before
+    assert lines["falling"][1] == "0"
+    assert float(lines["falling"][0]) > 0.5e-3
     # asleep, the shunt takes the input and the load holds OUT at the common
     assert abs(float(lines["asleep"][0])) < 1e-5
     assert float(lines["asleep"][1]) == 0.0
     assert lines["asleep"][2] == "0"
+    assert lines["asleep"][3] == "1"
