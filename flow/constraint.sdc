@@ -2,8 +2,8 @@
 
 current_design sequencer
 
-# Clock at 1 MHz, in ns
-set clk_period 1000
+# Clock at 100 kHz, in ns
+set clk_period 10000
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
