@@ -5,12 +5,15 @@
 module seq_tb;
 
   // Clock and sequencer counts
-  localparam real PERIOD = 1000.0;
-  localparam int FLOOR_DELAY = 20;
-  localparam int HANDOVER_TIME = 160;
-  localparam int CLAMP_RELEASE = 50;
-  localparam int FADE = 400;
-  localparam int READY_TIMEOUT = 2000;
+  localparam real PERIOD = 10000.0;
+  localparam real SAMPLE = 1000.0;
+  localparam int SYNC = 2;
+  localparam int FLOOR_DELAY = 2;
+  localparam int READY_FILTER = 2;
+  localparam int HANDOVER_TIME = 16;
+  localparam int CLAMP_RELEASE = 5;
+  localparam int FADE = 30;
+  localparam int READY_TIMEOUT = 200;
 
   // Model limits
   localparam real MUTED_V = 10e-3;
@@ -22,8 +25,11 @@ module seq_tb;
   localparam real STEP_LIMIT_V = 50e-3;
   localparam real FLAG_MIN_NS = 50e3;
   localparam real FLAG_MAX_NS = 500e3;
-  localparam real POWER_DOWN_NS = 2e6;
+  localparam real SLEEP_MIN_NS = 2e6;
+  localparam real SLEEP_MAX_NS = 5e6;
+  localparam real ASLEEP_HOLD_NS = 100e3;
   localparam real WAKE_LIMIT_NS = 1e6;
+  localparam real SHORT_LOW_NS = 50e3;
   localparam real TONE_HZ = 1000.0;
   localparam real PI = 3.141592653589793;
 
@@ -33,22 +39,24 @@ module seq_tb;
   logic en = 1'b0;
   logic hold_p_low = 1'b0;
   logic hold_n_low = 1'b0;
+  logic hold_asleep_low = 1'b0;
   real vin = 0.0;
   real tone_amplitude = 0.0;
   real tone_start = 0.0;
 
   logic bias_en, floor_en, handover, unclamp, unmute, ready;
-  logic model_ready_p, model_ready_n;
+  logic model_ready_p, model_ready_n, model_asleep;
   real vout, idd;
 
   // EN reaches the analog core through its own level shifter
   logic wake;
   assign #1 wake = en;
 
-  // The bench can hold either flag low on its way back to the sequencer
-  logic seq_ready_p, seq_ready_n;
+  // The bench can hold any flag low on its way back to the sequencer
+  logic seq_ready_p, seq_ready_n, seq_asleep;
   assign seq_ready_p = model_ready_p & ~hold_p_low;
   assign seq_ready_n = model_ready_n & ~hold_n_low;
+  assign seq_asleep = model_asleep & ~hold_asleep_low;
 
   sequencer dut (
       .clk(clk),
@@ -56,6 +64,7 @@ module seq_tb;
       .en(en),
       .ready_p(seq_ready_p),
       .ready_n(seq_ready_n),
+      .asleep(seq_asleep),
       .bias_en(bias_en),
       .floor_en(floor_en),
       .handover(handover),
@@ -64,7 +73,9 @@ module seq_tb;
       .ready(ready)
   );
 
-  pocalm_model model (
+  // Step the model at 10 ns rather than its 2 ns, which keeps this long bench to a few
+  // CPU minutes. The checks here are far coarser than the model's step error.
+  pocalm_model #(.STEP_NS(10.0)) model (
       .wake(wake),
       .bias_en(bias_en),
       .floor_en(floor_en),
@@ -74,6 +85,7 @@ module seq_tb;
       .vin(vin),
       .ready_p(model_ready_p),
       .ready_n(model_ready_n),
+      .asleep(model_asleep),
       .vout(vout),
       .idd(idd)
   );
@@ -93,7 +105,7 @@ module seq_tb;
 
   // Log rises
   realtime bias_en_rise, floor_en_rise, handover_rise, unclamp_rise, unmute_rise, ready_rise;
-  realtime ready_p_rise, ready_n_rise;
+  realtime ready_p_rise, ready_n_rise, asleep_rise;
   always @(posedge bias_en) bias_en_rise = $realtime;
   always @(posedge floor_en) floor_en_rise = $realtime;
   always @(posedge handover) handover_rise = $realtime;
@@ -102,6 +114,7 @@ module seq_tb;
   always @(posedge ready) ready_rise = $realtime;
   always @(posedge model_ready_p) ready_p_rise = $realtime;
   always @(posedge model_ready_n) ready_n_rise = $realtime;
+  always @(posedge model_asleep) asleep_rise = $realtime;
 
   task automatic forget_edges;
     bias_en_rise = -1.0;
@@ -112,22 +125,23 @@ module seq_tb;
     ready_rise = -1.0;
     ready_p_rise = -1.0;
     ready_n_rise = -1.0;
+    asleep_rise = -1.0;
   endtask
 
   // Count every output that turns unknown after reset
-  wire [7:0] logic_watched = {outputs, model_ready_p, model_ready_n};
-  string watched_names[8] = '{"ready_n", "ready_p", "READY", "unmute", "unclamp", "handover",
+  wire [8:0] logic_watched = {outputs, model_ready_p, model_ready_n, model_asleep};
+  string watched_names[9] = '{"ASLEEP", "ready_n", "ready_p", "READY", "unmute", "unclamp", "handover",
                               "floor_en", "bias_en"};
   always @(logic_watched or watching_unknowns)
     if (watching_unknowns)
-      for (int k = 0; k < 8; k++)
+      for (int k = 0; k < 9; k++)
         if ($isunknown(logic_watched[k])) begin
           unknown_outputs++;
           $display("  %s unknown at %0t ns", watched_names[k], $time);
         end
 
   logic vout_unknown = 1'b0;
-  always #10
+  always #100
     if (watching_unknowns) begin
       if ((vout != vout) && !vout_unknown) begin
         unknown_outputs++;
@@ -142,8 +156,8 @@ module seq_tb;
       $display("  pass  %s", name);
     end else begin
       failed++;
-      $display("  FAIL  %s (at %0t ns, outputs %b, flags %b%b, vout %.4f V, idd %.3g A)",
-               name, $time, outputs, model_ready_p, model_ready_n, vout, idd);
+      $display("  FAIL  %s (at %0t ns, outputs %b, flags %b%b, ASLEEP %b, vout %.4f V, idd %.3g A)",
+               name, $time, outputs, model_ready_p, model_ready_n, model_asleep, vout, idd);
     end
   endtask
 
@@ -191,7 +205,7 @@ module seq_tb;
     bit flags_early = 1'b0;
 
     for (int t = 0; t < 1500 && ready !== 1'b1; t++) begin
-      #(PERIOD);
+      #(SAMPLE);
       if (unmute !== 1'b1 && magnitude(vout) > loudest_muted) loudest_muted = magnitude(vout);
       if (floor_en !== 1'b1 && (model_ready_p !== 1'b0 || model_ready_n !== 1'b0)) flags_early = 1'b1;
     end
@@ -208,10 +222,11 @@ module seq_tb;
     check($sformatf("%s: ready_n rises 50 to 500 us after floor_en", label),
           floor_en_rise >= 0.0 && ready_n_rise > floor_en_rise + FLAG_MIN_NS &&
           ready_n_rise < floor_en_rise + FLAG_MAX_NS);
-    check($sformatf("%s: handover 17 to 18 clocks after both flags", label),
+    check($sformatf("%s: handover %0d to %0d clocks after both flags", label, SYNC + READY_FILTER - 1,
+                    SYNC + READY_FILTER),
           ready_p_rise >= 0.0 && ready_n_rise >= 0.0 && handover_rise >= 0.0 &&
-          handover_rise - later_flag > 17.0 * PERIOD - 1.0 &&
-          handover_rise - later_flag < 18.0 * PERIOD + 1.0);
+          handover_rise - later_flag > (SYNC + READY_FILTER - 1) * PERIOD - 1.0 &&
+          handover_rise - later_flag < (SYNC + READY_FILTER) * PERIOD + 1.0);
     check($sformatf("%s: unclamp %0d clocks after handover", label, HANDOVER_TIME),
           in_clocks(handover_rise, unclamp_rise, HANDOVER_TIME));
     check($sformatf("%s: unmute %0d clocks after unclamp", label, CLAMP_RELEASE),
@@ -223,15 +238,15 @@ module seq_tb;
     check($sformatf("%s: output at the common until unmute (largest %.2f mV)", label,
                     loudest_muted * 1e3), loudest_muted < MUTED_V);
     check_outputs($sformatf("%s: awake", label), 6'b111111);
-    check($sformatf("%s: both floor flags high", label),
-          model_ready_p === 1'b1 && model_ready_n === 1'b1);
+    check($sformatf("%s: both floor flags high and ASLEEP low", label),
+          model_ready_p === 1'b1 && model_ready_n === 1'b1 && model_asleep === 1'b0);
   endtask
 
   // Measure the gain over two periods of the tone, sampled every microsecond
   task automatic check_awake(input string label);
     real product = 0.0, power = 0.0, gain, standing;
     for (int t = 0; t < 2000; t++) begin
-      #(PERIOD);
+      #(SAMPLE);
       product += vout * vin;
       power += vin * vin;
     end
@@ -246,16 +261,19 @@ module seq_tb;
     check_outputs($sformatf("%s: still awake", label), 6'b111111);
   endtask
 
-  // Follow a power-down for 2 ms from its start. The shunt must be back on
-  // before either floor flag falls, because the floors ramp down last.
-  task automatic follow_power_down(input string label);
-    real last = vout, largest_step = 0.0, first_fall_vout = 1.0;
+  // Follow a power-down from its start until ASLEEP has been high for 100 us. The shunt
+  // must be back on before either floor flag falls, because the floors ramp down last.
+  // A driver that was awake runs the whole fade, so ASLEEP takes 2 to 5 ms.
+  task automatic follow_power_down(input string label, input bit was_awake = 1'b1);
+    real last = vout, largest_step = 0.0, first_fall_vout = 1.0, asleep_idd = 1.0;
+    realtime start = $realtime, asleep_at = -1.0;
     bit outputs_moved = 1'b0, fall_seen = 1'b0;
 
     #1;
     check_outputs($sformatf("%s: every sequencer output clears at once", label), 6'b000000);
-    for (int t = 0; t < int'(POWER_DOWN_NS / PERIOD); t++) begin
-      #(PERIOD);
+    for (int t = 0; t < int'(SLEEP_MAX_NS / SAMPLE) + 200 &&
+         !(asleep_at >= 0.0 && $realtime - asleep_at >= ASLEEP_HOLD_NS); t++) begin
+      #(SAMPLE);
       if (magnitude(vout - last) > largest_step) largest_step = magnitude(vout - last);
       last = vout;
       if (outputs !== 6'b000000) outputs_moved = 1'b1;
@@ -263,13 +281,25 @@ module seq_tb;
         fall_seen = 1'b1;
         first_fall_vout = vout;
       end
+      if (asleep_at < 0.0 && model_asleep === 1'b1) begin
+        asleep_at = $realtime;
+        asleep_idd = idd;
+      end
     end
 
     check($sformatf("%s: sequencer outputs stay low", label), !outputs_moved);
     check($sformatf("%s: output at the common when the first flag falls (%.2f mV)", label,
                     first_fall_vout * 1e3), fall_seen && magnitude(first_fall_vout) < MUTED_V);
-    check($sformatf("%s: both floor flags low", label),
-          model_ready_p === 1'b0 && model_ready_n === 1'b0);
+    if (was_awake)
+      check($sformatf("%s: ASLEEP 2 to 5 ms after the start (%.3f ms)", label, (asleep_at - start) * 1e-6),
+            asleep_at >= 0.0 && asleep_at - start > SLEEP_MIN_NS && asleep_at - start < SLEEP_MAX_NS);
+    else
+      check($sformatf("%s: ASLEEP within 5 ms of the start (%.3f ms)", label, (asleep_at - start) * 1e-6),
+            asleep_at >= 0.0 && asleep_at - start < SLEEP_MAX_NS);
+    check($sformatf("%s: supply current %.4f uA when ASLEEP rises", label, asleep_idd * 1e6),
+          asleep_idd < ASLEEP_A);
+    check($sformatf("%s: both floor flags low and ASLEEP high", label),
+          model_ready_p === 1'b0 && model_ready_n === 1'b0 && model_asleep === 1'b1);
     check($sformatf("%s: no output step over 50 mV in 1 us (largest %.2f mV)", label,
                     largest_step * 1e3), largest_step < STEP_LIMIT_V);
     check($sformatf("%s: output at the common (%.2f mV)", label, vout * 1e3),
@@ -277,12 +307,12 @@ module seq_tb;
     check($sformatf("%s: supply current %.4f uA asleep", label, idd * 1e6), idd < ASLEEP_A);
   endtask
 
-  // Watch that nothing moves, sampling every 10 ns
+  // Watch that nothing moves, sampling every 100 ns
   logic watching_still = 1'b0;
   int still_moves = 0;
   logic [7:0] still_logic;
   real still_vout;
-  always #10
+  always #100
     if (watching_still) begin
       if ({outputs, model_ready_p, model_ready_n} !== still_logic) still_moves++;
       if (magnitude(vout - still_vout) > 1e-3 || idd > ASLEEP_A) still_moves++;
@@ -336,12 +366,58 @@ module seq_tb;
           loudest < MUTED_V);
 
     en = 1'b0;
-    follow_power_down($sformatf("%s, EN low", label));
+    follow_power_down($sformatf("%s, EN low", label), 1'b0);
+  endtask
+
+  // Drop EN from awake for a while, raise it again before ASLEEP, and follow the full
+  // power-down and the wake that waits for it
+  task automatic follow_short_low(input string label, input real low_ns);
+    real last = vout, largest_step = 0.0, first_fall_vout = 1.0, asleep_idd = 1.0;
+    realtime fall, rise;
+    bit outputs_moved = 1'b0, fall_seen = 1'b0;
+
+    @(negedge clk);
+    forget_edges;
+    en = 1'b0;
+    fall = $realtime;
+    #1;
+    check_outputs($sformatf("%s: every sequencer output clears at once", label), 6'b000000);
+    #(low_ns - 1.0);
+    en = 1'b1;
+    rise = $realtime;
+    $display("  EN low for %.0f us", (rise - fall) * 1e-3);
+
+    for (int t = 0; t < int'(SLEEP_MAX_NS / SAMPLE) && model_asleep !== 1'b1; t++) begin
+      #(SAMPLE);
+      if (magnitude(vout - last) > largest_step) largest_step = magnitude(vout - last);
+      last = vout;
+      if (model_asleep !== 1'b1 && outputs !== 6'b000000) outputs_moved = 1'b1;
+      if (!fall_seen && (model_ready_p !== 1'b1 || model_ready_n !== 1'b1)) begin
+        fall_seen = 1'b1;
+        first_fall_vout = vout;
+      end
+      if (model_asleep === 1'b1) asleep_idd = idd;
+    end
+
+    check($sformatf("%s: sequencer outputs low until ASLEEP", label), !outputs_moved);
+    check($sformatf("%s: ASLEEP 2 to 5 ms after EN fell (%.3f ms)", label, (asleep_rise - fall) * 1e-6),
+          asleep_rise >= 0.0 && asleep_rise - fall > SLEEP_MIN_NS && asleep_rise - fall < SLEEP_MAX_NS);
+    check($sformatf("%s: supply current %.4f uA when ASLEEP rises", label, asleep_idd * 1e6),
+          asleep_idd < ASLEEP_A);
+    check($sformatf("%s: output at the common when the first flag falls (%.2f mV)", label,
+                    first_fall_vout * 1e3), fall_seen && magnitude(first_fall_vout) < MUTED_V);
+    check($sformatf("%s: no output step over 50 mV in 1 us (largest %.2f mV)", label,
+                    largest_step * 1e3), largest_step < STEP_LIMIT_V);
+
+    follow_wake($sformatf("%s, wake from ASLEEP", label), asleep_rise);
+    $display("  %s: READY %.3f ms after EN rose, %.3f ms after it fell", label,
+             (ready_rise - rise) * 1e-6, (ready_rise - fall) * 1e-6);
+    check_awake(label);
   endtask
 
   // Stop the bench if a wait never ends
   initial begin
-    #(60e6);
+    #(150e6);
     $display("seq bench: stopped by its watchdog at %0t ns", $time);
     $fatal(1, "seq bench did not finish");
   end
@@ -386,7 +462,7 @@ module seq_tb;
     // Reset at the peak of a 1 Vpp tone
     $display("reset at a tone peak");
     play(0.5);
-    clocks(100);
+    clocks(10);
     peak = tone_start + ($floor(($realtime - tone_start) * TONE_HZ * 1e-9) + 1.25) / TONE_HZ * 1e9;
     #(peak - $realtime);
     $display("  RST_N low at %0t ns with vin at %.4f V", $time, vin);
@@ -432,9 +508,9 @@ module seq_tb;
     play(0.0);
     clocks(10);
     watch_still;
-    glitch(200.0, 300.0);
-    glitch(-300.0 + PERIOD, 600.0);
-    glitch(-300.0 + PERIOD, 1600.0);
+    glitch(2000.0, 3000.0);
+    glitch(PERIOD - 3000.0, 6000.0);
+    glitch(PERIOD - 3000.0, 16000.0);
     clocks(50);
     watching_still = 1'b0;
     check($sformatf("no output moves on EN glitches (%0d moves)", still_moves), still_moves == 0);
@@ -454,15 +530,47 @@ module seq_tb;
     hold_n_low = 1'b1;
     raise_en(start);
     clocks(3 + FLOOR_DELAY);
-    clocks(READY_TIMEOUT - 25);
+    clocks(READY_TIMEOUT - SYNC - READY_FILTER - 1);
     hold_n_low = 1'b0;
     start = $realtime;
-    for (int t = 0; t < 1000 && ready !== 1'b1; t++) #(PERIOD);
-    check("late flag: handover 17 to 18 clocks after the release",
-          handover_rise > start + 17.0 * PERIOD - 1.0 && handover_rise < start + 18.0 * PERIOD + 1.0);
+    for (int t = 0; t < 1500 && ready !== 1'b1; t++) #(SAMPLE);
+    check($sformatf("late flag: handover %0d to %0d clocks after the release", SYNC + READY_FILTER - 1,
+                    SYNC + READY_FILTER),
+          handover_rise > start + (SYNC + READY_FILTER - 1) * PERIOD - 1.0 &&
+          handover_rise < start + (SYNC + READY_FILTER) * PERIOD + 1.0);
     check_outputs("late flag: awake", 6'b111111);
+
+    // EN back high a millisecond into the power-down
+    $display("EN high again before ASLEEP");
+    play(0.25);
+    follow_short_low("EN low for 1 ms", 1e6);
+
+    // EN low for 50 us
+    $display("EN low for 50 us");
+    follow_short_low("EN low for 50 us", SHORT_LOW_NS);
     en = 1'b0;
-    follow_power_down("EN low after the late flag");
+    follow_power_down("EN low after the short pulses");
+
+    // ASLEEP stuck low
+    $display("ASLEEP stuck low");
+    play(0.0);
+    hold_asleep_low = 1'b1;
+    raise_en(start);
+    #(10 * PERIOD);
+    watch_still;
+    #(3e6);
+    watching_still = 1'b0;
+    check($sformatf("ASLEEP stuck low: no wake and nothing moves for 3 ms (%0d moves)", still_moves),
+          still_moves == 0);
+    check_outputs("ASLEEP stuck low: READY low", 6'b000000);
+    play(0.25);
+    hold_asleep_low = 1'b0;
+    start = $realtime;
+    forget_edges;
+    follow_wake("ASLEEP released", start);
+    check_awake("ASLEEP released");
+    en = 1'b0;
+    follow_power_down("EN low after ASLEEP returns");
 
     // Summary
     check($sformatf("no unknown output after reset (%0d)", unknown_outputs), unknown_outputs == 0);
