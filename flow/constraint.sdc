@@ -9,7 +9,7 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # Drive and load at the ports
-set inputs [get_ports {rst_n en ready_p ready_n}]
+set inputs [get_ports {rst_n en ready_p ready_n asleep}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
 set_load 0.010 [all_outputs]
