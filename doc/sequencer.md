@@ -72,3 +72,32 @@ The output must stay within 10 mV of the common while muted, which is the pop li
 The model's power-down takes its times from two parameters of the design, T_SLEEP_FADE_US (2 ms, the shunt's fade) and T_SLEEP_US (3 ms, from EN low to ASLEEP). The fade follows G = Gmid·u/(1 − u), where Gmid is the conductance of the two input resistor halves at the midpoint, so OUT falls evenly. The clamp and the holds follow at their wake times, and the floor references fall in what remains.
 
 `tests/rtl/sequencer_tb.sv` (in `make test`) checks the sequencer alone against its counts, clock by clock, and fails on any unknown output.
+
+## The seq_flow script
+
+`flow/seq_flow.sh` runs the stock flow (`$FLOW_HOME`, platform ihp-sg13g2) on one core up to its final report, in `$SIGNOFF_DIR/orfs` or `build/seq_flow/orfs`. Yosys reads the SystemVerilog with its built-in read_slang. The script then times the routed block in OpenROAD with one library loaded at a time, reading the flow's `6_final.odb`, its extraction `6_final.spef` and `flow/constraint.sdc`, and `flow/seq_report.py` prints the figures from those logs and the router's report. You run it with `make seq-flow` or `signoff sim signoff/pocalm.toml seq_flow --corner tt`.
+
+| Setting | Value |
+|---|---|
+| clock | CLK at 100 kHz, 0.2 ns setup and 0.05 ns hold uncertainty |
+| port budgets | 3 µs (30 % of the period) at most and 0 ns at least on every input and output, counted from the registers' mean clock arrival |
+| ports | inputs driven by sg13g2_buf_4, outputs loaded with 10 fF |
+| derate | 5 %, early and late, on cells and nets |
+| libraries | sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C, repaired together (CORNERS = slow fast) with 0.1 ns setup and hold margins |
+| timing repair | after the clock tree, with the SDC sourced again so that the port budgets follow the tree |
+| clock tree | clusters of 8 at most, buffers every 100 µm |
+| floorplan | 30 % core utilisation, 0.6 placement density, tracks on the cells' 0.48 by 0.42 µm grid, 0.3 routing layer adjustment |
+| fill | sg13g2_fill_1 and sg13g2_fill_2 only, placed ahead of detailed routing |
+
+| Figure | Definition |
+|---|---|
+| violations | entries in the router's DRC report, which must equal the last count in the router's log |
+| slack_slow_ns, slack_fast_ns | the worst of the setup and hold slack at that library, recovery and removal included, from `report_worst_slack` |
+
+A missing report, a missing slack or library line, a time unit other than 1 ns, or any line of the DRC report that cannot be read fails the script. `tests/test_seq_report.py` tests the reader on the excerpts in `tests/cases/`.
+
+At 100 kHz the setup slack is about 7 µs at both libraries, so the figures are set by hold and removal paths. Parasitics come from the flow's own extraction with the platform's single set of rules, so both libraries are timed on the same nominal wires. The flow's KLayout DRC and LVS are not run, and the flow's `make lvs` fails as installed.
+
+## Planted fault
+
+`tests/faults/enable_one_flop.patch` makes the off state read the first stage of the EN and ASLEEP synchronisers, so EN reaches the state machine through one flop. Both synchronisers are cleared by EN low, so a slip in the EN synchroniser alone is hidden behind the ASLEEP one, and the fault is placed where the two meet.
