@@ -73,6 +73,8 @@ The model's power-down takes its times from two parameters of the design, T_SLEE
 
 `tests/rtl/sequencer_tb.sv` (in `make test`) checks the sequencer alone against its counts, clock by clock, and fails on any unknown output.
 
+At commit 7059c47, `signoff sim signoff/pocalm.toml seq --corner tt` gave `failures = 0` and `unknown_outputs = 0` over 217 checks, in 283 CPU seconds. In that run ASLEEP rose 3.000 ms after each power-down from awake, READY rose 3.665 ms after EN came back from a 50 µs low pulse (3.715 ms after it fell), and 2.715 ms after EN came back from a 1 ms low pulse. On a copy whose sequencer ignored ASLEEP, every check of the three ASLEEP cases failed (30 failures) and no other check did.
+
 ## The seq_flow script
 
 `flow/seq_flow.sh` runs the stock flow (`$FLOW_HOME`, platform ihp-sg13g2) on one core up to its final report, in `$SIGNOFF_DIR/orfs` or `build/seq_flow/orfs`. Yosys reads the SystemVerilog with its built-in read_slang. The script then times the routed block in OpenROAD with one library loaded at a time, reading the flow's `6_final.odb`, its extraction `6_final.spef` and `flow/constraint.sdc`, and `flow/seq_report.py` prints the figures from those logs and the router's report. You run it with `make seq-flow` or `signoff sim signoff/pocalm.toml seq_flow --corner tt`.
@@ -96,8 +98,8 @@ The model's power-down takes its times from two parameters of the design, T_SLEE
 
 A missing report, a missing slack or library line, a time unit other than 1 ns, or any line of the DRC report that cannot be read fails the script. `tests/test_seq_report.py` tests the reader on the excerpts in `tests/cases/`.
 
-At 100 kHz the setup slack is about 7 µs at both libraries, so the figures are set by hold and removal paths. Parasitics come from the flow's own extraction with the platform's single set of rules, so both libraries are timed on the same nominal wires. The flow's KLayout DRC and LVS are not run, and the flow's `make lvs` fails as installed.
+At commit 7f52fa5, `signoff sim signoff/pocalm.toml seq_flow --corner tt` gave 0 violations, 0.341 ns at the slow library and 0.113 ns at the fast one, in 80 CPU seconds. The worst paths are the hold check from an output register to its port, and the removal check from RST_N into an output register comes next. The block takes 2627 µm² at 37 % utilisation. At 100 kHz the setup slack is about 7 µs at both libraries, so the figures are set by hold and removal paths. Parasitics come from the flow's own extraction with the platform's single set of rules, so both libraries are timed on the same nominal wires. The flow's KLayout DRC and LVS are not run, and the flow's `make lvs` fails as installed.
 
 ## Planted fault
 
-`tests/faults/enable_one_flop.patch` makes the off state read the first stage of the EN and ASLEEP synchronisers, so EN reaches the state machine through one flop. Both synchronisers are cleared by EN low, so a slip in the EN synchroniser alone is hidden behind the ASLEEP one, and the fault is placed where the two meet.
+`tests/faults/enable_one_flop.patch` makes the off state read the first stage of the EN and ASLEEP synchronisers, so EN reaches the state machine through one flop. Both synchronisers are cleared by EN low, so a slip in the EN synchroniser alone is hidden behind the ASLEEP one, and the fault is placed where the two meet. On a patched copy of commit 7059c47, `make seq-bench` printed `failures = 8` (bias_en a clock early in seven wakes, and the 16 µs glitch starting a wake), and `tests/rtl/sequencer_tb.sv` failed 7 checks.
