@@ -57,8 +57,9 @@ module pocalm_model (
   real bias_level, floor_level, hold_level, clamp_level, mute_level;
   logic powering_down;
 
-  // The floor references fall in whatever the power-down leaves after the fade, the
-  // clamp and the holds, and the bias is released inside their last 5 %.
+  // The floor references fall in what the power-down leaves after the fade, the clamp
+  // and the holds, so ASLEEP comes T_SLEEP_US after the start. The bias is released
+  // within the last 5 % of that fall.
   localparam real T_FLOOR_DOWN_US = T_SLEEP_US - T_SLEEP_FADE_US - T_CLAMP_US - T_HOLD_US;
   localparam real G_MIDPOINT = 1.0 / RIN1 + 1.0 / RIN2;
   real last_build_ns;
