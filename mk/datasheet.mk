@@ -4,7 +4,7 @@ DATASHEET_RUNS := build/datasheet/runs
 DATASHEET_BENCHES := loop floor_loop buffer_loop idle thd
 DATASHEET_PLOTS := doc/thd_spectrum.png doc/loop_gain.png doc/noise_density.png doc/wake_waveform.png doc/model_thd_amplitude.png
 
-.PHONY: datasheet-runs datasheet-schematic-runs datasheet-table datasheet-plots
+.PHONY: datasheet-runs datasheet-schematic-runs datasheet-model-values datasheet-table datasheet-plots
 
 # Run the extracted benches that the plots read, one at a time. The whole bench takes
 # several CPU minutes.
@@ -23,9 +23,14 @@ datasheet-schematic-runs: all
 	scripts/datasheet_run.sh noise tt schematic temp=85 || failed=1; \
 	scripts/datasheet_run.sh whole tt schematic || failed=1; exit $$failed
 
+# Rerun the model's records and write the model's column of the table
+datasheet-model-values: model-records
+	python3 scripts/model_values.py $(MODEL_RUNS) --note "Runs of make model-records on commit $$(git rev-parse --short HEAD)." > doc/model_values.csv.new
+	mv doc/model_values.csv.new doc/model_values.csv
+
 # Print the electrical characteristics table from the CI figures and the schematic runs.
 datasheet-table:
-	python3 scripts/datasheet_table.py extracted=doc/ci_c1197f2_values.csv \
+	python3 scripts/datasheet_table.py extracted=doc/ci_c1197f2_values.csv model=doc/model_values.csv \
 	  $(foreach corner,tt slow fast,$(foreach bench,$(DATASHEET_BENCHES),schematic=$(DATASHEET_RUNS)/$(bench)-$(corner)-schematic)) \
 	  schematic=$(DATASHEET_RUNS)/noise-tt-temp_85-schematic schematic=$(DATASHEET_RUNS)/whole-tt-schematic
 
