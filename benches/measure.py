@@ -192,6 +192,33 @@ def largest_pair_voltage(table, nodes):
     return worst, when
 
 
+ASLEEP_CURRENT = 1e-6
+ASLEEP_HOLD = 100e-6
+
+
+def asleep_since(time, supply, start):
+    """Time after start from which the supply current stays under ASLEEP_CURRENT.
+
+    The run must end asleep: the current has to have stayed under the limit for at
+    least ASLEEP_HOLD before its last point."""
+    mask = time >= start
+    t, i = time[mask], np.abs(supply[mask])
+    if len(t) < 2:
+        raise MeasureError("no points after the power-down starts")
+    awake = np.nonzero(i >= ASLEEP_CURRENT)[0]
+    if len(awake) == 0:
+        since = float(t[0])
+    elif awake[-1] + 1 < len(t):
+        since = float(t[awake[-1] + 1])
+    else:
+        since = math.inf
+    if t[-1] - since < ASLEEP_HOLD:
+        raise MeasureError(f"the run ends awake: the supply draws {i[-1] * 1e6:.4g} uA at "
+                           f"{t[-1] * 1e3:.4g} ms, and has not stayed under "
+                           f"{ASLEEP_CURRENT * 1e6:g} uA for {ASLEEP_HOLD * 1e6:g} us")
+    return since
+
+
 def value_at(time, value, when):
     if when < time[0] or when > time[-1]:
         raise MeasureError(f"time {when:g} s lies outside the data")
@@ -499,6 +526,51 @@ def pd(folder):
     report("idd_ua", max(figures.values()), 1e6)
 
 
+POP_SIGNAL = ["out", "hpcs", "in", "en", "idd", "iddd"]
+
+
+def pop_signal(folder):
+    """Largest 20 us output step from EN's fall at a tone peak until asleep, in mV."""
+    table = load_wrdata(os.path.join(folder, "pop_signal.txt"), POP_SIGNAL)
+    run = load_params(os.path.join(folder, "pop_signal.params"))
+    for key in ("peak", "vtone", "tsleep", "tstop", "vdig"):
+        if key not in run:
+            raise MeasureError(f"pop_signal.params gives no {key}")
+    t = table["time"]
+    half = run["vdig"] / 2
+    out = table["out"] - table["hpcs"]
+    supply = -(table["idd"] + table["iddd"])
+    tsleep = run["tsleep"]
+
+    # a run cut short by a failed time step must not pass
+    if t[-1] < run["tstop"] * (1 - 1e-6):
+        raise MeasureError(f"run ended at {t[-1] * 1e3:.4g} ms, short of {run['tstop'] * 1e3:.4g} ms")
+
+    # EN falls once, at the peak of the named sign, with the driver awake and inverting
+    if value_at(t, table["en"], tsleep - 1e-6) < half or value_at(t, table["en"], tsleep + 1e-6) > half:
+        raise MeasureError("EN did not fall when pop_signal.params says")
+    level = value_at(t, table["in"] - table["hpcs"], tsleep)
+    if level * run["peak"] < 0.95 * run["vtone"]:
+        raise MeasureError(f"IN is {level * 1e3:.4g} mV from the common as EN falls, not at the "
+                           f"{'positive' if run['peak'] > 0 else 'negative'} peak")
+    held = value_at(t, out, tsleep)
+    awake = value_at(t, supply, tsleep - 1e-6)
+    print(f"in_at_sleep_mv = {level * 1e3:.6g}")
+    print(f"out_at_sleep_mv = {held * 1e3:.6g}")
+    print(f"idd_awake_ma = {awake * 1e3:.6g}")
+    if awake < 0.4e-3:
+        raise MeasureError(f"the driver draws {awake * 1e3:.3g} mA before EN falls, so it is not awake")
+    if abs(held + level) > 0.1 * abs(level):
+        raise MeasureError(f"OUT holds {held * 1e3:.4g} mV against IN at {level * 1e3:.4g} mV, so the "
+                           f"driver does not invert the tone")
+
+    # asleep before the end, then the step over the whole power-down
+    since = asleep_since(t, supply, tsleep)
+    print(f"asleep_ms = {(since - tsleep) * 1e3:.6g}")
+    print(f"idd_end_ua = {abs(supply[-1]) * 1e6:.6g}")
+    report("step_mv", largest_step(t, out, 20e-6, tsleep, t[-1]), 1e3)
+
+
 NOISE_PARTS = ("flicker", "ibd", "ibs", "idid", "ididedge", "igd", "igig", "igs",
                "rbulk", "rdrain", "rgate", "rjund", "rjuns", "rsource", "rwell")
 
@@ -595,6 +667,7 @@ def main(argv):
         "idle": lambda: idle(folder, environment("SIGNOFF_VDD"), environment("SIGNOFF_VDIG")),
         "stress": lambda: stress(folder),
         "pd": lambda: pd(folder),
+        "pop_signal": lambda: pop_signal(folder),
         "noise": lambda: noise(folder),
     }
     try:

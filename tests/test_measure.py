@@ -821,3 +821,88 @@ def test_pd_bench_counts_as_the_sequencer():
         deck_value = re.search(rf"\b{deck_name}=(\d+)\b", deck)
         assert rtl_value and deck_value, rtl_name
         assert int(rtl_value.group(1)) == int(deck_value.group(1)), rtl_name
+
+
+# power-down at a tone peak
+POP_SLEEP = 0.2e-3
+
+
+def pop_run(tmp_path, peak=1, step_mv=4.0, asleep_at=2.5e-3, stop=6.2e-3, en_at=POP_SLEEP, gain=-1.0,
+            short=False):
+    # A 20 Hz tone peaks at 0.2 ms and EN falls there. OUT holds the inverted peak, then
+    # fades to the common along a ramp of step_mv in any 20 us, and the supply falls from
+    # 1.4 mA to 20 nA at asleep_at.
+    t = np.concatenate((np.linspace(0, 0.4e-3, 401)[:-1], np.linspace(0.4e-3, stop, int(round((stop - 0.4e-3) / 3e-6)) + 1)))
+    vin = peak * 0.5 * np.sin(2 * math.pi * 20 * (t - POP_SLEEP) + math.pi / 2)
+    fade = np.clip(1 - (t - POP_SLEEP) / (0.5 * 20e-6 / step_mv * 1e3), 0, 1)
+    out = 0.9 + gain * vin * np.where(t < POP_SLEEP, 1.0, fade)
+    supply = np.where(t < asleep_at, 1.4e-3, 20e-9)
+    en = np.where(t < en_at, 1.2, 0.0)
+    columns = [out, np.full_like(t, 0.9), 0.9 + vin, en, -0.9 * supply, -0.1 * supply]
+    rows = len(t) - 100 if short else len(t)
+    write_table(tmp_path / "pop_signal.txt", t[:rows], [c[:rows] for c in columns])
+    (tmp_path / "pop_signal.params").write_text(
+        f"peak {peak} freq 20 vtone 0.5 tsleep {POP_SLEEP:g} tstop {stop:g} vdig 1.2\n")
+
+
+def pop_figures(tmp_path, capsys):
+    measure.pop_signal(str(tmp_path))
+    return {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+@pytest.mark.parametrize("peak", [1, -1])
+def test_pop_signal_known_step(tmp_path, capsys, peak):
+    # the held 0.5 V fades at 4 mV in 20 us, plus what the tone itself moves there
+    pop_run(tmp_path, peak=peak)
+    figures = pop_figures(tmp_path, capsys)
+    assert figures["step_mv"] == pytest.approx(4.0, abs=0.05)
+    assert figures["out_at_sleep_mv"] == pytest.approx(-500 * peak, abs=0.1)
+    assert figures["asleep_ms"] == pytest.approx(2.3, abs=0.005)
+    assert figures["idd_end_ua"] == pytest.approx(0.02, rel=1e-3)
+    pop_run(tmp_path, peak=peak, step_mv=12.0)
+    assert pop_figures(tmp_path, capsys)["step_mv"] == pytest.approx(12.0, abs=0.1)
+
+
+def test_pop_signal_refuses_a_run_that_ends_awake(tmp_path, capsys):
+    # asleep 150 us before the end passes, 50 us before it or never fails
+    pop_run(tmp_path, asleep_at=6.05e-3)
+    assert pop_figures(tmp_path, capsys)["asleep_ms"] == pytest.approx(5.85, abs=0.005)
+    for asleep_at in (6.15e-3, 7e-3):
+        pop_run(tmp_path, asleep_at=asleep_at)
+        with pytest.raises(measure.MeasureError):
+            measure.pop_signal(str(tmp_path))
+    assert measure.main(["measure.py", "pop_signal", str(tmp_path)]) == 1
+
+
+def test_pop_signal_refuses_the_wrong_peak_or_no_inversion(tmp_path):
+    pop_run(tmp_path)
+    (tmp_path / "pop_signal.params").write_text(
+        f"peak -1 freq 20 vtone 0.5 tsleep {POP_SLEEP:g} tstop 6.2e-3 vdig 1.2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.pop_signal(str(tmp_path))
+    pop_run(tmp_path, gain=1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.pop_signal(str(tmp_path))
+    pop_run(tmp_path, en_at=0.3e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.pop_signal(str(tmp_path))
+
+
+def test_pop_signal_fails_on_missing_short_or_garbled_input(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.pop_signal(str(tmp_path))
+    pop_run(tmp_path, short=True)
+    with pytest.raises(measure.MeasureError):
+        measure.pop_signal(str(tmp_path))
+    pop_run(tmp_path)
+    (tmp_path / "pop_signal.params").write_text("peak 1 freq 20 tsleep\n")
+    with pytest.raises(measure.MeasureError):
+        measure.pop_signal(str(tmp_path))
+    pop_run(tmp_path)
+    (tmp_path / "pop_signal.params").write_text("peak 1 freq 20 vtone 0.5 tstop 6.2e-3 vdig 1.2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.pop_signal(str(tmp_path))
+    pop_run(tmp_path)
+    (tmp_path / "pop_signal.txt").write_text("0 0.9 0 0.9\nnan\n")
+    with pytest.raises(measure.MeasureError):
+        measure.pop_signal(str(tmp_path))
