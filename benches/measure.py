@@ -244,16 +244,24 @@ def load_params(path):
         raise MeasureError(f"{path}: garbled")
 
 
-WHOLE = ["out", "in", "hpcs", "en", "ready", "unclamp", "ready_p", "ready_n", "idd", "imp", "imn"]
+WHOLE = ["out", "in", "hpcs", "en", "ready", "unclamp", "ready_p", "ready_n", "asleep", "idd", "iddd", "imp", "imn"]
 
 
 def whole(folder, vdig, floor_ma=0.6):
     table = load_wrdata(os.path.join(folder, "whole.txt"), WHOLE)
     times = load_params(os.path.join(folder, "whole.params"))
+    for key in ("ten", "ttone", "tsleep", "twake", "tlow", "tstop", "freq"):
+        if key not in times:
+            raise MeasureError(f"whole.params gives no {key}")
     t = table["time"]
     ten, ttone, tsleep, freq = times["ten"], times["ttone"], times["tsleep"], times["freq"]
     period = 1.0 / freq
     out = table["out"] - table["hpcs"]
+    supply = -(table["idd"] + table["iddd"])
+
+    # a run cut short by a failed time step must not pass
+    if t[-1] < times["tstop"] * (1 - 1e-6):
+        raise MeasureError(f"run ended at {t[-1] * 1e3:.4g} ms, short of {times['tstop'] * 1e3:.4g} ms")
 
     # gain over the second period, which must come out inverted
     if tsleep < ttone + 2 * period:
@@ -280,6 +288,25 @@ def whole(folder, vdig, floor_ma=0.6):
     print(f"step_sleep_mv = {step_sleep * 1e3:.6g}")
     report("step_mv", max(step_wake, step_sleep), 1e3)
 
+    # ASLEEP after EN falls, which is the least EN-low time for a full wake
+    asleep = first_crossing(t, table["asleep"], vdig / 2, tsleep)
+    if asleep is not None:
+        print(f"asleep_rise_ms = {(asleep - tsleep) * 1e3:.6g}")
+
+    # EN back high: a second wake, which must settle and raise READY again
+    if times["tlow"] > 0:
+        twake = times["twake"]
+        if value_at(t, table["en"], twake - 1e-6) > vdig / 2 or value_at(t, table["en"], twake + 1e-6) < vdig / 2:
+            raise MeasureError("EN did not rise again when whole.params says")
+        again = first_crossing(t, table["ready"], vdig / 2, twake)
+        if again is None:
+            raise MeasureError(f"READY did not rise again within {(t[-1] - twake) * 1e3:.4g} ms of EN")
+        if t[-1] - again < 50e-6:
+            raise MeasureError("READY rose again too late to judge the settling")
+        settle = settle_time(t, out, twake, t[-1] - 50e-6, t[-1], 5e-3)
+        print(f"again_ready_ms = {(again - twake) * 1e3:.6g}")
+        report("again_settle_ms", max(settle, again - twake), 1e3)
+
     # floor loops: flag raised and device near its floor before unclamp
     t_unclamp = first_crossing(t, table["unclamp"], vdig / 2, ten)
     for side, flag, current in (("p", "ready_p", "imp"), ("n", "ready_n", "imn")):
@@ -294,7 +321,10 @@ def whole(folder, vdig, floor_ma=0.6):
         print(f"floor_{side}_start = {1 if started else 0}")
 
     # asleep again at the end
-    print(f"sleep_idd_ua = {abs(table['idd'][-1]) * 1e6:.6g}")
+    if times["tlow"] <= 0:
+        since = asleep_since(t, supply, tsleep)
+        print(f"asleep_ms = {(since - tsleep) * 1e3:.6g}")
+        print(f"sleep_idd_ua = {abs(supply[-1]) * 1e6:.6g}")
 
 
 def crossover(frequency, magnitude_db, phase_deg, least_gain_db=20.0):
@@ -442,11 +472,11 @@ def window_drift(time, value, start, stop, points=400):
     return float(np.polyfit(grid - start, samples, 1)[0]) * (stop - start)
 
 
-def sequencer_handover(time, ready_p, ready_n, tfloor, half, ready_filter):
+def sequencer_handover(time, ready_p, ready_n, tfloor, half, ready_filter, clock):
     """Clock edge at which the sequencer raises handover, from both loop flags.
 
-    CLK rises at 0.5 us and every 1 us after. The flags pass two synchroniser flops
-    and must then hold for ready_filter clocks."""
+    CLK rises at half a clock and every clock after. The flags pass two synchroniser
+    flops and must then hold for ready_filter clocks."""
     rises = []
     for flag in (ready_p, ready_n):
         if value_at(time, flag, tfloor) >= half:
@@ -455,8 +485,8 @@ def sequencer_handover(time, ready_p, ready_n, tfloor, half, ready_filter):
     if None in rises:
         raise MeasureError("a floor loop never raised its ready flag")
     ready = max(rises)
-    first_edge = math.ceil((ready - 0.5e-6) / 1e-6) * 1e-6 + 0.5e-6
-    return ready, first_edge + (ready_filter + 1) * 1e-6
+    first_edge = math.ceil((ready - clock / 2) / clock) * clock + clock / 2
+    return ready, first_edge + (ready_filter + 1) * clock
 
 
 PD = ["idd", "iddd", "en", "handover", "ready_p", "ready_n", "out", "hpcs"]
@@ -473,7 +503,7 @@ def pd(folder):
     larger."""
     table = load_wrdata(os.path.join(folder, "pd.txt"), PD)
     run = load_params(os.path.join(folder, "pd.params"))
-    for key in ("vdig", "ten", "tfloor", "ready_filter", "thandover", "tsleep", "tstop", "twindow"):
+    for key in ("vdig", "clock", "ten", "tfloor", "ready_filter", "thandover", "tsleep", "tstop", "twindow"):
         if key not in run:
             raise MeasureError(f"pd.params gives no {key}")
     t = table["time"]
@@ -494,7 +524,7 @@ def pd(folder):
     if value_at(t, table["en"], run["ten"] - 1e-6) > half or value_at(t, table["en"], run["ten"] + 1e-6) < half:
         raise MeasureError("EN did not rise when pd.params says")
     ready, handover = sequencer_handover(t, table["ready_p"], table["ready_n"], run["tfloor"], half,
-                                         int(run["ready_filter"]))
+                                         int(run["ready_filter"]), run["clock"])
     if abs(handover - run["thandover"]) > 0.1e-6:
         raise MeasureError(f"handover driven at {run['thandover'] * 1e6:.6g} us where the sequencer "
                            f"gives {handover * 1e6:.6g} us")
@@ -511,6 +541,13 @@ def pd(folder):
     print(f"idd_awake_ma = {awake * 1e3:.6g}")
     if awake < 0.4e-3:
         raise MeasureError(f"the driver draws {awake * 1e3:.3g} mA before EN falls, so it never woke")
+
+    # asleep well before the final window
+    since = asleep_since(t, supply, run["tsleep"])
+    print(f"asleep_ms = {(since - run['tsleep']) * 1e3:.6g}")
+    if since > windows["wake"][0]:
+        raise MeasureError(f"the driver falls asleep {(since - run['tsleep']) * 1e3:.4g} ms after EN, "
+                           f"inside the final window")
 
     # mean and drift of the supply current over each window
     figures, moving = {}, []

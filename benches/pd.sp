@@ -2,16 +2,19 @@
 
 .include $ROOT/spice/pocalm_analog.spice
 
-* The driver powers up with EN low and sits cold for 4 ms, and its current is taken
-* over the last twindow before EN rises and the last twindow of the run. The
-* sequencer's counts are in 1 us clocks, as rtl/sequencer.sv has them. CLK rises at
-* 0.5 us and every 1 us after, and EN rises on a whole microsecond, so bias_en follows
-* EN by the synchroniser's 2.5 clocks.
-.param floor_delay=20 ready_filter=16 handover_time=160 clamp_release=50 fade=400
-.param twindow=1m ten={3 * twindow + 1m} tbias={ten + 2.5u} tfloor={tbias + floor_delay * 1u}
+* The driver powers up with EN low and sits cold, and its current is taken over the
+* last twindow before EN rises and the last twindow of the run. The sequencer's counts
+* are in 10 us clocks, as rtl/sequencer.sv has them. CLK rises at 5 us and every 10 us
+* after, and EN rises on a whole 10 us, so bias_en follows EN by the synchroniser's
+* 2.5 clocks.
+.param clock=10u floor_delay=2 ready_filter=2 handover_time=16 clamp_release=5 fade=30
+.param twindow=0.5m ten={3 * twindow + 0.5m} tbias={ten + 2.5 * clock} tfloor={tbias + floor_delay * clock}
 * awake time after READY, and power-down time to the end of the run
-.param tawake=50u tpd=8m
+.param tawake=50u tpd=6m
+* bound on the run, with the whole ready timeout
+.param tbound={tfloor + 2m + (ready_filter + 1 + handover_time + clamp_release + fade) * clock + tawake + tpd}
 .param edge=20n
+.csparam clock={clock}
 .csparam ten={ten}
 .csparam tbias={tbias}
 .csparam tfloor={tfloor}
@@ -21,6 +24,7 @@
 .csparam fade={fade}
 .csparam tawake={tawake}
 .csparam tpd={tpd}
+.csparam tbound={tbound}
 .csparam twindow={twindow}
 .csparam edge={edge}
 .csparam vdig={vdig}
@@ -62,18 +66,20 @@ xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d handover_d unclamp_d un
 
 .control
 let half = vdig / 2
-let late = tfloor + 2m
 
-* find when both loop flags are up, with EN, bias_en and floor_en as the sequencer drives them
+* raise EN, bias_en and floor_en as the sequencer drives them
 let ten_e = ten + edge
 let tbias_e = tbias + edge
 let tfloor_e = tfloor + edge
 alter @ven[pwl] = [ 0 0 $&ten 0 $&ten_e $&vdig ]
 alter @vbias[pwl] = [ 0 0 $&tbias 0 $&tbias_e $&vdig ]
 alter @vfloor[pwl] = [ 0 0 $&tfloor 0 $&tfloor_e $&vdig ]
-save v(ready_p_d) v(ready_n_d)
+
+* Stop once both loop flags are up, time the rest of the wake from them, and resume
+* the same run. The cold wait is passed once.
+save i(vdd) i(vddd) v(EN) v(handover_d) v(ready_p_d) v(ready_n_d) v(OUT) v(HPCS)
 stop when time > $&tfloor
-tran 1u $&late 0 1u uic
+tran 1u $&tbound 0 2u uic
 delete all
 stop when v(ready_p_d) > $&half
 resume
@@ -89,16 +95,15 @@ set ready_n_text = "$&tready_n"
 * Both flags go through two synchroniser flops and then hold for the whole filter.
 setplot const
 let tready = max($ready_p_text, $ready_n_text)
-let first_edge = ceil((tready - 0.5u) / 1u) * 1u + 0.5u
-let thandover = first_edge + (ready_filter + 1) * 1u
-let tunclamp = thandover + handover_time * 1u
-let tunmute = tunclamp + clamp_release * 1u
-let tready_out = tunmute + fade * 1u
+let first_edge = ceil((tready - clock / 2) / clock) * clock + clock / 2
+let thandover = first_edge + (ready_filter + 1) * clock
+let tunclamp = thandover + handover_time * clock
+let tunmute = tunclamp + clamp_release * clock
+let tready_out = tunmute + fade * clock
 let tsleep = tready_out + tawake
 let tstop = tsleep + tpd
 
-* rerun from the power-up through the whole wake, then EN low, which clears every
-* sequencer output at once
+* finish the wake, then EN low, which clears every sequencer output at once
 let thandover_e = thandover + edge
 let tunclamp_e = tunclamp + edge
 let tunmute_e = tunmute + edge
@@ -109,10 +114,12 @@ alter @vfloor[pwl] = [ 0 0 $&tfloor 0 $&tfloor_e $&vdig $&tsleep $&vdig $&tsleep
 alter @vhandover[pwl] = [ 0 0 $&thandover 0 $&thandover_e $&vdig $&tsleep $&vdig $&tsleep_e 0 ]
 alter @vunclamp[pwl] = [ 0 0 $&tunclamp 0 $&tunclamp_e $&vdig $&tsleep $&vdig $&tsleep_e 0 ]
 alter @vunmute[pwl] = [ 0 0 $&tunmute 0 $&tunmute_e $&vdig $&tsleep $&vdig $&tsleep_e 0 ]
-save i(vdd) i(vddd) v(EN) v(handover_d) v(ready_p_d) v(ready_n_d) v(OUT) v(HPCS)
-tran 1u $&tstop 0 2u uic
+stop when time > $&tstop
+resume
+setplot tran1
+
 wrdata pd.txt i(vdd) i(vddd) v(EN) v(handover_d) v(ready_p_d) v(ready_n_d) v(OUT) v(HPCS)
-echo "vdig $&vdig ten $&ten tfloor $&tfloor ready_filter $&ready_filter thandover $&thandover tsleep $&tsleep tstop $&tstop twindow $&twindow" > pd.params
+echo "vdig $&vdig clock $&clock ten $&ten tfloor $&tfloor ready_filter $&ready_filter thandover $&thandover tsleep $&tsleep tstop $&tstop twindow $&twindow" > pd.params
 rusage time tranpoints
 .endc
 

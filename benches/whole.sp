@@ -4,11 +4,19 @@
 .include $ROOT/benches/lib/sequencer_cosim.spice
 
 .param freq=1093.75 period={1/freq} vrest=0.02 vtone=0.5
-* EN falls sleep_delay after the tone starts, two periods and 50 us by default
-.param ten=30u tclk=1.1m ttone=1.1m sleep_delay=1.87857m tsleep={ttone + sleep_delay} tstop={tsleep + 1.5m}
+* EN falls sleep_delay after the tone starts, two periods and 50 us by default, and the
+* run lasts tpd after that, so that it ends asleep at every corner
+.param ten=30u ttone=1.1m sleep_delay=1.87857m tsleep={ttone + sleep_delay} tpd=6m
+* With tlow above zero, EN comes back tlow after it fell, and the run lasts until the
+* second wake has had tagain to settle.
+.param tlow=0 tagain=1.5m
+.param twake={tsleep + tlow} tstop={tlow > 0 ? twake + tpd + tagain : tsleep + tpd}
+.param tclk={tlow > 0 ? tstop : ttone}
 .csparam ten={ten}
 .csparam ttone={ttone}
 .csparam tsleep={tsleep}
+.csparam twake={twake}
+.csparam tlow={tlow}
 .csparam freq={freq}
 .csparam tstop={tstop}
 .csparam sleep_delay={sleep_delay}
@@ -26,31 +34,40 @@ vtone1 in1 inrest dc 0 sin(0 {vtone} {freq} {ttone})
 vtone2 in2 in1 dc 0 sin(0 {-vtone} {freq} {ttone + 2*period})
 rin in2 IN 10
 
-* logic inputs with real edges
-* The host stops CLK when the tone starts, because every clock edge costs the whole
-* transistor circuit about 20 time steps. Power-down needs no clock.
-vclk clks 0 pulse(0 {vdig} 0.5u 20n 20n 0.48u 1u {tclk/1u})
-rclk clks CLK 100
+* EN, and EN back high after tlow when it is set
+.if (tlow > 0)
+ven ens 0 pwl(0 0 {ten} 0 {ten + 20n} {vdig} {tsleep} {vdig} {tsleep + 20n} 0 {twake} 0 {twake + 20n} {vdig})
+.else
 ven ens 0 pwl(0 0 {ten} 0 {ten + 20n} {vdig} {tsleep} {vdig} {tsleep + 20n} 0)
+.endif
 ren ens EN 1k
 vrst rsts 0 {vdig}
 rrst rsts RST_N 1k
+
+* The host runs the 100 kHz CLK only while EN is high and READY is low, and never
+* after tclk, because every clock edge costs the whole transistor circuit about 40
+* time steps. Power-down needs no clock.
+vclkraw clkraw 0 pulse(0 {vdig} 5u 20n 20n 4.98u 10u {tclk / 10u})
+bclk clks 0 v = v(clkraw) * max(0, min(1, v(ens) / {vdig})) * max(0, min(1, 1 - v(READY) / {vdig}))
+rclk clks CLK 100
 
 * load: 16 ohm || 100 pF returned to the common
 rload OUT cm 16
 cload OUT cm 100p
 
 * the core wired as pocalm_core wires it, with its output stage metered
-xanalog VDD 0 VDDD IN OUT HPCS IREF EN bias_en floor_en handover unclamp unmute ready_p ready_n OUT ps psf ns nsf VDDO VSSO pocalm_analog
-xseq VDDD 0 CLK RST_N EN ready_p ready_n bias_en floor_en handover unclamp unmute READY seq_cosim
+xanalog VDD 0 VDDD IN OUT HPCS IREF EN bias_en floor_en handover unclamp unmute ready_p ready_n asleep
++ OUT ps psf ns nsf VDDO VSSO pocalm_analog
+xseq VDDD 0 CLK RST_N EN ready_p ready_n asleep bias_en floor_en handover unclamp unmute READY seq_cosim
 
 .control
-save v(OUT) v(IN) v(HPCS) v(EN) v(READY) v(unclamp) v(ready_p) v(ready_n) i(vdd) i(vmp) i(vmn) i(vps) i(vns)
+save v(OUT) v(IN) v(HPCS) v(EN) v(READY) v(unclamp) v(ready_p) v(ready_n) v(asleep) i(vdd) i(vddd) i(vmp) i(vmn) i(vps) i(vns)
 tran 0.5u $&tstop 0 1u uic
 let imp = i(vmp) - i(vps)
 let imn = i(vmn) - i(vns)
-wrdata whole.txt v(OUT) v(IN) v(HPCS) v(EN) v(READY) v(unclamp) v(ready_p) v(ready_n) i(vdd) imp imn
-echo "ten $&ten ttone $&ttone tsleep $&tsleep freq $&freq sleep_delay $&sleep_delay" > whole.params
+wrdata whole.txt v(OUT) v(IN) v(HPCS) v(EN) v(READY) v(unclamp) v(ready_p) v(ready_n) v(asleep) i(vdd) i(vddd) imp imn
+echo "ten $&ten ttone $&ttone tsleep $&tsleep twake $&twake tlow $&tlow tstop $&tstop freq $&freq sleep_delay $&sleep_delay" > whole.params
+rusage time tranpoints
 .endc
 
 .end

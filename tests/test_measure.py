@@ -516,12 +516,17 @@ def test_idle_fails_on_missing_garbled_or_reversed_input(tmp_path, monkeypatch):
 
 # whole bench
 def write_whole_bench(folder, wake_pop, sleep_pop, sleep_periods=2.0, tone_gain=-1.0, out_change=None,
-                      **changes):
-    # EN at 30 us, flags at 0.3 ms, unclamp at 0.6 ms, READY at 0.9 ms, tone at 1.1 ms
+                      asleep_after=1.5e-3, tlow=0.0, again_ready=None, short=False, **changes):
+    # EN at 30 us, flags at 0.3 ms, unclamp at 0.6 ms, READY at 0.9 ms, tone at 1.1 ms. The
+    # supply falls to 20 nA and ASLEEP rises asleep_after EN falls, and the run ends 3 ms
+    # after that, or with tlow set, EN rises again tlow after it fell and READY follows
+    # again_ready later.
     ten, ttone = 30e-6, 1.1e-3
     period = 1 / FREQ
     tsleep = ttone + sleep_periods * period + 50e-6
-    t = np.arange(0, tsleep + 1e-3, 0.5e-6)
+    twake = tsleep + tlow
+    stop = twake + 2e-3 if tlow > 0 else tsleep + 3e-3
+    t = np.linspace(0, stop, int(round(stop / 0.5e-6)) + 1)
     tone_on = (t >= ttone) & (t < min(ttone + 2 * period, tsleep))
     vin = 0.92 + np.where(tone_on, 0.5 * np.sin(2 * math.pi * FREQ * (t - ttone)), 0.0)
     out = 0.88 + tone_gain * np.where(tone_on, 0.5 * np.sin(2 * math.pi * FREQ * (t - ttone)), 0.0)
@@ -529,14 +534,26 @@ def write_whole_bench(folder, wake_pop, sleep_pop, sleep_periods=2.0, tone_gain=
     if out_change:
         out = out + out_change(t)
     high = lambda first: np.where((t > first) & (t < tsleep), 1.2, 0.0)
-    columns = {"out": out, "in": vin, "hpcs": np.full_like(t, 0.9), "en": high(ten), "ready": high(0.9e-3),
-               "unclamp": high(0.6e-3), "ready_p": high(0.3e-3), "ready_n": high(0.3e-3),
-               "idd": np.full_like(t, -1.4e-3), "imp": np.where(t > 0.2e-3, 0.6e-3, 0.0),
+    asleep = np.where(t > tsleep + asleep_after, 1.2, 0.0)
+    en = high(ten)
+    supply = np.where((t > tsleep + asleep_after), 20e-9, 1.4e-3)
+    ready = high(0.9e-3)
+    if tlow > 0:
+        en = en + np.where(t > twake, 1.2, 0.0)
+        asleep = np.where(t > twake + 0.1e-3, 0.0, asleep)
+        supply = np.where(t > twake + 0.1e-3, 1.4e-3, supply)
+        if again_ready is not None:
+            ready = ready + np.where(t > twake + again_ready, 1.2, 0.0)
+    columns = {"out": out, "in": vin, "hpcs": np.full_like(t, 0.9), "en": en, "ready": ready,
+               "unclamp": high(0.6e-3), "ready_p": high(0.3e-3), "ready_n": high(0.3e-3), "asleep": asleep,
+               "idd": -0.95 * supply, "iddd": -0.05 * supply, "imp": np.where(t > 0.2e-3, 0.6e-3, 0.0),
                "imn": np.where(t > 0.2e-3, 0.58e-3, 0.0)}
     for name, shape in changes.items():
         columns[name] = shape(t)
-    write_table(folder / "whole.txt", t, [columns[name] for name in measure.WHOLE])
-    (folder / "whole.params").write_text(f"ten {ten:g} ttone {ttone:g} tsleep {tsleep:g} freq {FREQ}\n")
+    rows = len(t) - 100 if short else len(t)
+    write_table(folder / "whole.txt", t[:rows], [columns[name][:rows] for name in measure.WHOLE])
+    (folder / "whole.params").write_text(f"ten {ten:.12g} ttone {ttone:.12g} tsleep {tsleep:.12g} twake {twake:.12g} "
+                                         f"tlow {tlow:.12g} tstop {stop:.12g} freq {FREQ}\n")
 
 
 def whole_figures(folder, capsys):
@@ -615,6 +632,44 @@ def test_whole_bench_early_sleep_skips_gain(tmp_path, capsys):
     figures = whole_figures(tmp_path, capsys)
     assert "gain_err_db" not in figures
     assert figures["step_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_whole_bench_refuses_a_run_that_ends_awake(tmp_path, capsys):
+    # asleep 1.5 ms after EN passes, asleep 2.95 ms after it (50 us before the end) fails
+    write_whole_bench(tmp_path, 2e-3, 1e-3)
+    figures = whole_figures(tmp_path, capsys)
+    assert figures["asleep_ms"] == pytest.approx(1.5, abs=0.001)
+    assert figures["asleep_rise_ms"] == pytest.approx(1.5, abs=0.001)
+    assert figures["sleep_idd_ua"] == pytest.approx(0.02, rel=1e-3)
+    write_whole_bench(tmp_path, 2e-3, 1e-3, asleep_after=2.95e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.whole(str(tmp_path), 1.2)
+    write_whole_bench(tmp_path, 2e-3, 1e-3, short=True)
+    with pytest.raises(measure.MeasureError):
+        measure.whole(str(tmp_path), 1.2)
+
+
+@pytest.mark.parametrize("again_ready", [0.6e-3, 1.2e-3])
+def test_whole_bench_settles_again_after_a_short_en_low(tmp_path, capsys, again_ready):
+    # EN low for 50 us, READY again_ready after EN; OUT off by 30 mV until 0.5 ms after EN
+    change = lambda t: np.where((t > 3.0e-3) & (t < 3.0e-3 + 0.05e-3 + 0.5e-3), 0.03, 0.0)
+    write_whole_bench(tmp_path, 0.0, 0.0, tlow=50e-6, again_ready=again_ready, out_change=change)
+    twake = 1.1e-3 + 2 / FREQ + 50e-6 + 50e-6
+    figures = whole_figures(tmp_path, capsys)
+    assert figures["again_ready_ms"] == pytest.approx(again_ready * 1e3, abs=0.001)
+    settle = max(again_ready, 3.0e-3 + 0.55e-3 - twake)
+    assert figures["again_settle_ms"] == pytest.approx(settle * 1e3, abs=0.001)
+    assert figures["step_sleep_mv"] == pytest.approx(30.0, abs=0.01)
+    assert "asleep_ms" not in figures
+
+
+def test_whole_bench_fails_when_the_second_wake_sticks(tmp_path):
+    write_whole_bench(tmp_path, 0.0, 0.0, tlow=50e-6, again_ready=None)
+    with pytest.raises(measure.MeasureError):
+        measure.whole(str(tmp_path), 1.2)
+    write_whole_bench(tmp_path, 0.0, 0.0, tlow=50e-6, again_ready=1.97e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.whole(str(tmp_path), 1.2)
 
 
 def test_whole_bench_fails_without_data(tmp_path):
@@ -702,10 +757,10 @@ def test_stress_fails_on_a_short_run_or_no_wake(tmp_path):
 
 # power-down current
 PD_EN = 2.5e-3
-PD_FLOOR_EN = 2.5225e-3
+PD_FLOOR_EN = 2.545e-3
 PD_READY = 2.6432e-3
-PD_HANDOVER = 2.6605e-3
-PD_SLEEP = 3.3205e-3
+PD_HANDOVER = 2.675e-3
+PD_SLEEP = 3.235e-3
 
 
 def pd_run(tmp_path, cold_ua=0.2, wake_ua=0.5, excess_ua=5.0, tau=0.3e-3, cold_tau=0.0, stop=8.5e-3,
@@ -727,7 +782,7 @@ def pd_run(tmp_path, cold_ua=0.2, wake_ua=0.5, excess_ua=5.0, tau=0.3e-3, cold_t
     rows = len(t) - 100 if short else len(t)
     write_table(tmp_path / "pd.txt", t[:rows], [c[:rows] for c in columns])
     (tmp_path / "pd.params").write_text(
-        f"vdig 1.2 ten {PD_EN:g} tfloor {PD_FLOOR_EN:g} ready_filter 16 thandover {handover:g} "
+        f"vdig 1.2 clock 1e-05 ten {PD_EN:g} tfloor {PD_FLOOR_EN:g} ready_filter 2 thandover {handover:g} "
         f"tsleep {PD_SLEEP:g} tstop {stop:g} twindow {window:g}\n")
 
 
@@ -751,6 +806,12 @@ def test_pd_known_currents(tmp_path, capsys):
     assert figures["idd_ua"] == pytest.approx(0.5, rel=1e-3)
     assert figures["idd_awake_ma"] == pytest.approx(1.3, rel=1e-3)
     assert figures["ready_us"] == pytest.approx(143.2, abs=0.1)
+    assert figures["asleep_ms"] == pytest.approx(0.3e-3 * math.log(10) * 1e3, abs=0.01)
+
+
+def test_pd_refuses_a_run_that_ends_awake(tmp_path):
+    # 1.5 uA, held still through the final window
+    pd_refused(tmp_path, wake_ua=1.5)
 
 
 def test_pd_picks_worse_in_both_orders(tmp_path, capsys):
@@ -761,15 +822,17 @@ def test_pd_picks_worse_in_both_orders(tmp_path, capsys):
 
 
 def test_pd_handover_follows_the_sequencer():
-    # the later flag up at 163.2 us: first clock 163.5 us, then 17 more
+    # the later flag up at 163.2 us: first clock 165 us, then 3 more; at 165.2 us the first is 175 us
     t = np.linspace(0, 400e-6, 40001)
     late = np.where(t >= 163.2e-6, 1.2, 0.0)
     earlier = np.where(t >= 120e-6, 1.2, 0.0)
-    assert measure.sequencer_handover(t, late, earlier, 52.5e-6, 0.6, 16)[1] == pytest.approx(180.5e-6)
-    assert measure.sequencer_handover(t, earlier, late, 52.5e-6, 0.6, 16)[1] == pytest.approx(180.5e-6)
-    assert measure.sequencer_handover(t, earlier, late, 52.5e-6, 0.6, 8)[1] == pytest.approx(172.5e-6)
+    assert measure.sequencer_handover(t, late, earlier, 45e-6, 0.6, 2, 10e-6)[1] == pytest.approx(195e-6)
+    assert measure.sequencer_handover(t, earlier, late, 45e-6, 0.6, 2, 10e-6)[1] == pytest.approx(195e-6)
+    assert measure.sequencer_handover(t, earlier, late, 45e-6, 0.6, 8, 10e-6)[1] == pytest.approx(255e-6)
+    later = np.where(t >= 165.2e-6, 1.2, 0.0)
+    assert measure.sequencer_handover(t, later, earlier, 45e-6, 0.6, 2, 10e-6)[1] == pytest.approx(205e-6)
     with pytest.raises(measure.MeasureError):
-        measure.sequencer_handover(t, np.where(t >= 40e-6, 1.2, 0.0), late, 52.5e-6, 0.6, 16)
+        measure.sequencer_handover(t, np.where(t >= 40e-6, 1.2, 0.0), late, 45e-6, 0.6, 2, 10e-6)
 
 
 def test_pd_fails_while_still_moving(tmp_path):
@@ -792,7 +855,7 @@ def test_pd_fails_on_missing_short_or_garbled_input(tmp_path):
         measure.pd(str(tmp_path))
     pd_refused(tmp_path, short=True)
     pd_run(tmp_path)
-    (tmp_path / "pd.params").write_text("vdig 1.2 ten 2.5e-3 tfloor 2.5225e-3 tstop 8.5e-3\n")
+    (tmp_path / "pd.params").write_text("vdig 1.2 clock 1e-05 ten 2.5e-3 tfloor 2.545e-3 tstop 8.5e-3\n")
     with pytest.raises(measure.MeasureError):
         measure.pd(str(tmp_path))
     pd_refused(tmp_path, window=2.45e-3)
