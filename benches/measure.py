@@ -431,10 +431,10 @@ def idle(folder, vdd, vdig):
 
 
 def stress(folder):
-    names = ["inp", "inn", "fa", "fb", "tail", "out", "idd", "ready"]
+    names = ["inp", "inn", "fa", "fb", "tail", "out", "idd", "iddd", "ready"]
     table = load_wrdata(os.path.join(folder, "stress.txt"), names)
     run = load_params(os.path.join(folder, "stress.params"))
-    for key in ("state", "tstop", "ready_by", "vdig"):
+    for key in ("state", "tstop", "ready_by", "tdown", "vdig"):
         if key not in run:
             raise MeasureError(f"stress.params gives no {key}")
     t = table["time"]
@@ -446,6 +446,11 @@ def stress(folder):
     # the awake states count only if the wake has finished
     if value_at(t, table["ready"], run["ready_by"]) < run["vdig"] / 2:
         raise MeasureError(f"state {run['state']:g}: READY is low at {run['ready_by'] * 1e3:.4g} ms")
+
+    # a state that powers the driver down must end asleep
+    if run["tdown"] > 0:
+        since = asleep_since(t, -(table["idd"] + table["iddd"]), run["tdown"])
+        print(f"asleep_ms = {(since - run['tdown']) * 1e3:.6g}")
 
     # The bulk is tied to the tail, so gate, drain and tail pairs cover every terminal pair.
     worst = {device: largest_pair_voltage(table, nodes)

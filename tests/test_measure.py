@@ -682,19 +682,22 @@ def test_whole_bench_fails_without_data(tmp_path):
 
 
 # input pair stress
-def stress_run(tmp_path, stop=1e-3, ready_by=0.5e-3, peak=None, short=False):
+def stress_run(tmp_path, stop=1e-3, ready_by=0.5e-3, peak=None, short=False, down=0.0, asleep_at=None):
     t = np.linspace(0, stop, 1001)
-    columns = {name: np.zeros_like(t) for name in ("inp", "inn", "fa", "fb", "tail", "out", "idd", "ready")}
+    order = ("inp", "inn", "fa", "fb", "tail", "out", "idd", "iddd", "ready")
+    columns = {name: np.zeros_like(t) for name in order}
     columns["inp"][:] = columns["inn"][:] = 0.9
     columns["fa"][:] = columns["fb"][:] = 0.5
     columns["tail"][:] = 1.4
     columns["ready"][:] = np.where(t >= 0.4e-3, 1.2, 0.0)
+    supply = np.where(t >= (asleep_at if asleep_at is not None else math.inf), 30e-9, 1.4e-3)
+    columns["idd"], columns["iddd"] = -0.9 * supply, -0.1 * supply
     for name, when, level in peak or []:
         columns[name][int(round(when / stop * 1000))] = level
     rows = len(t) - 100 if short else len(t)
-    order = ("inp", "inn", "fa", "fb", "tail", "out", "idd", "ready")
     write_table(tmp_path / "stress.txt", t[:rows], [columns[name][:rows] for name in order])
-    (tmp_path / "stress.params").write_text(f"state 1 tstop {stop:g} ready_by {ready_by:g} vdig 1.2\n")
+    (tmp_path / "stress.params").write_text(
+        f"state {4 if down else 1} tstop {stop:g} ready_by {ready_by:g} tdown {down:g} vdig 1.2\n")
 
 
 def stress_figures(tmp_path, capsys):
@@ -726,6 +729,18 @@ def test_stress_picks_worst_in_both_orders(tmp_path, capsys):
     figures = stress_figures(tmp_path, capsys)
     assert figures["lv_pair_b_v"] == pytest.approx(1.8)
     assert figures["lv_pair_ms"] == pytest.approx(0.8)
+
+
+def test_stress_refuses_a_power_down_that_ends_awake(tmp_path, capsys):
+    # EN falls at 0.6 ms: asleep at 0.8 ms passes, at 0.95 ms or never fails
+    stress_run(tmp_path, down=0.6e-3, asleep_at=0.8e-3)
+    assert stress_figures(tmp_path, capsys)["asleep_ms"] == pytest.approx(0.2, abs=0.002)
+    for asleep_at in (0.95e-3, None):
+        stress_run(tmp_path, down=0.6e-3, asleep_at=asleep_at)
+        with pytest.raises(measure.MeasureError):
+            measure.stress(str(tmp_path))
+    stress_run(tmp_path)
+    assert "asleep_ms" not in stress_figures(tmp_path, capsys)
 
 
 def test_stress_fails_on_missing_or_garbled_input(tmp_path):
