@@ -18,10 +18,11 @@ xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d handover_d unclamp_d un
 
 .control
 save v(OUT) v(HPCS) i(vdd) i(vddd) i(vmp) i(vmn) i(vps) i(vns)
-tran 1u 300u 0 1u
+tran 1u 60u 0 1u
 let imp = i(vmp) - i(vps)
 let imn = i(vmn) - i(vns)
 wrdata idle.txt v(OUT) v(HPCS) i(vdd) i(vddd) imp imn
+rusage time tranpoints
 .endc
 
 .end

@@ -411,14 +411,32 @@ def floor_loop(folder):
         report(f"pm_{side}_deg", min(margins))
 
 
+IDLE_WINDOW = 20e-6
+IDLE_CURRENT_SHARE = 0.002
+IDLE_OFFSET_MOVE = 0.02e-3
+
+
 def idle(folder, vdd, vdig):
     names = ["out", "hpcs", "idd", "iddd", "imp", "imn"]
     table = load_wrdata(os.path.join(folder, "idle.txt"), names)
     t = table["time"]
-    mask = t >= t[-1] - 20e-6
+    if t[-1] - t[0] < 2 * IDLE_WINDOW:
+        raise MeasureError(f"the run is shorter than two {IDLE_WINDOW * 1e6:g} us windows")
+    mask = t >= t[-1] - IDLE_WINDOW
     i_mp = abs(float(np.mean(table["imp"][mask])))
     i_mn = abs(float(np.mean(table["imn"][mask])))
     offset = float(np.mean((table["out"] - table["hpcs"])[mask]))
+
+    # The operating point must already be the idle state, so the window before the
+    # last one has to give the same figures. A latch left metastable would move them.
+    before = (t >= t[-1] - 2 * IDLE_WINDOW) & (t < t[-1] - IDLE_WINDOW)
+    earlier = min(abs(float(np.mean(table["imp"][before]))), abs(float(np.mean(table["imn"][before]))))
+    earlier_offset = float(np.mean((table["out"] - table["hpcs"])[before]))
+    if abs(earlier - min(i_mp, i_mn)) > IDLE_CURRENT_SHARE * min(i_mp, i_mn) \
+            or abs(earlier_offset - offset) > IDLE_OFFSET_MOVE:
+        raise MeasureError(f"the idle point is still moving: standing current {earlier * 1e3:.4g} then "
+                           f"{min(i_mp, i_mn) * 1e3:.4g} mA, offset {earlier_offset * 1e3:.4g} then "
+                           f"{offset * 1e3:.4g} mV")
     power = -float(np.mean(table["idd"][mask])) * vdd - float(np.mean(table["iddd"][mask])) * vdig
     if power <= 0:
         raise MeasureError(f"the supplies deliver {power * 1e3:.3g} mW, so their currents are misread")

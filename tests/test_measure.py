@@ -457,11 +457,12 @@ def test_thd_bench_fails_without_currents(tmp_path):
 
 
 # idle bench
-def write_idle_bench(folder, imp, imn, offset, idd=-1.5e-3, iddd=-0.1e-3, hpcs=0.901):
-    # Every column sits off its final value until 150 us, so a figure taken too early shows.
-    t = np.linspace(0, 300e-6, 601)
-    settled = lambda value: np.where(t < 150e-6, 1.5 * value, value)
-    out = hpcs + np.where(t < 150e-6, -offset - 5e-3, offset)
+def write_idle_bench(folder, imp, imn, offset, idd=-1.5e-3, iddd=-0.1e-3, hpcs=0.901, settle_at=15e-6,
+                     stop=60e-6):
+    # Every column sits off its final value until settle_at, so a figure taken too early shows.
+    t = np.linspace(0, stop, int(round(stop / 0.5e-6)) + 1)
+    settled = lambda value: np.where(t < settle_at, 1.5 * value, value)
+    out = hpcs + np.where(t < settle_at, -offset - 5e-3, offset)
     write_table(folder / "idle.txt", t, [out, np.full_like(t, hpcs), settled(idd), settled(iddd), settled(imp),
                                          settled(imn)])
 
@@ -493,6 +494,20 @@ def test_idle_power_from_both_supplies(tmp_path, capsys):
 def test_idle_offset_keeps_its_sign(tmp_path, capsys, offset):
     write_idle_bench(tmp_path, 0.6e-3, 0.6e-3, offset)
     assert idle_figures(tmp_path, capsys)["offset_mv"] == pytest.approx(offset * 1e3, abs=1e-6)
+
+
+@pytest.mark.parametrize("settle_at", [35e-6, 50e-6])
+def test_idle_refuses_a_point_still_moving(tmp_path, settle_at):
+    # settled 25 us or 10 us before the end, inside the window before the last one
+    write_idle_bench(tmp_path, 0.6e-3, 0.7e-3, 3e-3, settle_at=settle_at)
+    with pytest.raises(measure.MeasureError):
+        measure.idle(str(tmp_path), 1.8, 1.2)
+
+
+def test_idle_refuses_a_run_shorter_than_two_windows(tmp_path):
+    write_idle_bench(tmp_path, 0.6e-3, 0.7e-3, 3e-3, settle_at=0.0, stop=35e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.idle(str(tmp_path), 1.8, 1.2)
 
 
 def test_idle_fails_on_missing_garbled_or_reversed_input(tmp_path, monkeypatch):
