@@ -921,7 +921,7 @@ POP_SLEEP = 0.2e-3
 
 
 def pop_run(tmp_path, peak=1, step_mv=4.0, asleep_at=2.5e-3, stop=6.2e-3, en_at=POP_SLEEP, gain=-1.0,
-            short=False):
+            short=False, glitch=0.0):
     # A 20 Hz tone peaks at 0.2 ms and EN falls there. OUT holds the inverted peak, then
     # fades to the common along a ramp of step_mv in any 20 us, and the supply falls from
     # 1.4 mA to 20 nA at asleep_at.
@@ -929,6 +929,7 @@ def pop_run(tmp_path, peak=1, step_mv=4.0, asleep_at=2.5e-3, stop=6.2e-3, en_at=
     vin = peak * 0.5 * np.sin(2 * math.pi * 20 * (t - POP_SLEEP) + math.pi / 2)
     fade = np.clip(1 - (t - POP_SLEEP) / (0.5 * 20e-6 / step_mv * 1e3), 0, 1)
     out = 0.9 + gain * vin * np.where(t < POP_SLEEP, 1.0, fade)
+    out = out + np.where((t > 0.1e-3) & (t < 0.11e-3), glitch, 0.0)
     supply = np.where(t < asleep_at, 1.4e-3, 20e-9)
     en = np.where(t < en_at, 1.2, 0.0)
     columns = [out, np.full_like(t, 0.9), 0.9 + vin, en, -0.9 * supply, -0.1 * supply]
@@ -954,6 +955,12 @@ def test_pop_signal_known_step(tmp_path, capsys, peak):
     assert figures["idd_end_ua"] == pytest.approx(0.02, rel=1e-3)
     pop_run(tmp_path, peak=peak, step_mv=12.0)
     assert pop_figures(tmp_path, capsys)["step_mv"] == pytest.approx(12.0, abs=0.1)
+
+
+def test_pop_signal_counts_from_en_falling(tmp_path, capsys):
+    # a 30 mV glitch 0.1 ms before EN falls is not part of the power-down
+    pop_run(tmp_path, glitch=30e-3)
+    assert pop_figures(tmp_path, capsys)["step_mv"] == pytest.approx(4.0, abs=0.05)
 
 
 def test_pop_signal_refuses_a_run_that_ends_awake(tmp_path, capsys):
