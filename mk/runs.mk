@@ -2,7 +2,7 @@
 
 RUNS_DIR := build/runs
 
-.PHONY: skew-run pop-mismatch pop-offset-3sigma pop-en-fall-20hz
+.PHONY: skew-run pop-mismatch pop-offset-3sigma pop-en-fall-20hz whole-en-low
 
 # Shift stage2's leg sinks by 1 uA, about 6 sigma of a leg's mismatch, first
 # halving the skew to 10 % on both legs, then raising it to 30 %. Every case runs
@@ -57,6 +57,21 @@ pop-en-fall-20hz: all
 	  --out $(RUNS_DIR)/pop_en_fall_20hz > $(RUNS_DIR)/pop_en_fall_20hz.txt 2>&1; \
 	  status=$$?; cat $(RUNS_DIR)/pop_en_fall_20hz.txt; exit $$status
 
+
+# Run the whole bench with EN low for 50 us in the middle of its power-down, at tt.
+# Print the largest 20 us step from EN's fall, the second wake's settling from EN,
+# and the time ASLEEP takes to rise after EN falls, which is the least EN-low time
+# that leaves the full 1 ms wake.
+whole-en-low: all
+	@mkdir -p $(RUNS_DIR)
+	@echo "== whole bench, EN low for 50 us, tt"
+	@signoff sim signoff/pocalm.toml whole --corner tt --samples 0 --at tlow=50u \
+	  --out $(RUNS_DIR)/whole_en_low > $(RUNS_DIR)/whole_en_low.txt 2>&1; status=$$?; \
+	  cat $(RUNS_DIR)/whole_en_low.txt; \
+	  for figure in step_sleep_mv again_ready_ms again_settle_ms asleep_rise_ms; do \
+	    grep -shE "^$$figure = " $(RUNS_DIR)/whole_en_low/spec/whole/*/post.log \
+	      || { echo "$$figure: not measured"; status=1; }; \
+	  done; exit $$status
 
 # Crossings of every block's shortest bench
 CROSSING_BENCHES := loop floor_loop buffer_loop idle
