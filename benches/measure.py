@@ -259,8 +259,11 @@ def whole(folder, vdig, floor_ma=0.6):
     out = table["out"] - table["hpcs"]
     supply = -(table["idd"] + table["iddd"])
 
-    # a run cut short by a failed time step must not pass
-    if t[-1] < times["tstop"] * (1 - 1e-6):
+    # The deck stops once the driver is asleep, and never runs past tstop. With EN
+    # back high it must run to tstop.
+    if t[-1] > times["tstop"] * (1 + 1e-3):
+        raise MeasureError(f"run ended at {t[-1] * 1e3:.4g} ms, past {times['tstop'] * 1e3:.4g} ms")
+    if times["tlow"] > 0 and t[-1] < times["tstop"] * (1 - 1e-6):
         raise MeasureError(f"run ended at {t[-1] * 1e3:.4g} ms, short of {times['tstop'] * 1e3:.4g} ms")
 
     # gain over the second period, which must come out inverted
@@ -457,8 +460,10 @@ def stress(folder):
             raise MeasureError(f"stress.params gives no {key}")
     t = table["time"]
 
-    # a run cut short by a failed time step must not pass
-    if t[-1] < run["tstop"] * (1 - 1e-6):
+    # A state that powers down stops once asleep. Any other run cut short must not pass.
+    if t[-1] > run["tstop"] * (1 + 1e-3):
+        raise MeasureError(f"state {run['state']:g} ended at {t[-1] * 1e3:.4g} ms, past {run['tstop'] * 1e3:.4g} ms")
+    if run["tdown"] <= 0 and t[-1] < run["tstop"] * (1 - 1e-6):
         raise MeasureError(f"state {run['state']:g} ended at {t[-1] * 1e3:.4g} ms, short of {run['tstop'] * 1e3:.4g} ms")
 
     # the awake states count only if the wake has finished
@@ -602,9 +607,9 @@ def pop_signal(folder):
     supply = -(table["idd"] + table["iddd"])
     tsleep = run["tsleep"]
 
-    # a run cut short by a failed time step must not pass
-    if t[-1] < run["tstop"] * (1 - 1e-6):
-        raise MeasureError(f"run ended at {t[-1] * 1e3:.4g} ms, short of {run['tstop'] * 1e3:.4g} ms")
+    # The deck stops once the driver is asleep, and never runs past tstop.
+    if t[-1] > run["tstop"] * (1 + 1e-3):
+        raise MeasureError(f"run ended at {t[-1] * 1e3:.4g} ms, past {run['tstop'] * 1e3:.4g} ms")
 
     # EN falls once, at the peak of the named sign, with the driver awake and inverting
     if value_at(t, table["en"], tsleep - 1e-6) < half or value_at(t, table["en"], tsleep + 1e-6) > half:

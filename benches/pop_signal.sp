@@ -44,8 +44,31 @@ xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d handover_d unclamp_d un
 let tsleep_e = tsleep + edge
 alter @vawake[pwl] = [ 0 $&vdig $&tsleep $&vdig $&tsleep_e 0 ]
 
+* Run until the supply has stayed under 1 uA for a little over 100 us, checked every
+* 100 us after EN falls, and never past tstop.
+let hold = 100u
+let tcheck = tsleep + 2 * hold
+let tfrom = tcheck - hold - 10u
+let checks = floor((tstop - tcheck) / hold)
 save v(OUT) v(HPCS) v(IN) v(EN) i(vdd) i(vddd)
+stop when time > $&tcheck
 tran 1u $&tstop 0 $&tmax
+repeat $&checks
+  setplot tran1
+  let supply = abs(i(vdd) + i(vddd))
+  meas tran supply_max MAX supply from=$&const.tfrom to=$&const.tcheck
+  if supply_max < 1u
+    break
+  end
+  setplot const
+  let tcheck = tcheck + hold
+  let tfrom = tcheck - hold - 10u
+  delete all
+  stop when time > $&tcheck
+  resume
+end
+setplot tran1
+
 wrdata pop_signal.txt v(OUT) v(HPCS) v(IN) v(EN) i(vdd) i(vddd)
 echo "peak $&peak freq $&freq vtone $&vtone tsleep $&tsleep tstop $&tstop vdig $&vdig" > pop_signal.params
 rusage time tranpoints

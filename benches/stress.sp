@@ -117,7 +117,36 @@ if $&from_awake = 1
 else
   save v(xdut.xanalog.vcb) v(xdut.xanalog.inn) v(xdut.xanalog.xs1.fa) v(xdut.xanalog.xs1.fb) v(xdut.xanalog.xs1.tail) v(OUT) i(vdd) i(vddd) v(READY)
 end
+
+* A state that powers down runs until the supply has stayed under 1 uA for a little
+* over 100 us, checked every 100 us after EN falls, and never past tstop.
+let hold = 100u
+if tdown > 0
+  let tcheck = tdown + 2 * hold
+  let checks = floor((tstop - tcheck) / hold)
+else
+  let tcheck = tstop
+  let checks = 0
+end
+let tfrom = tcheck - hold - 10u
+stop when time > $&tcheck
 tran 1u $&tstop 0 $&tmax
+repeat $&checks
+  setplot tran1
+  let supply = abs(i(vdd) + i(vddd))
+  meas tran supply_max MAX supply from=$&const.tfrom to=$&const.tcheck
+  if supply_max < 1u
+    break
+  end
+  setplot const
+  let tcheck = tcheck + hold
+  let tfrom = tcheck - hold - 10u
+  delete all
+  stop when time > $&tcheck
+  resume
+end
+setplot tran1
+
 if $&from_awake = 1
   wrdata stress.txt v(xdut.vcb) v(xdut.inn) v(xdut.xs1.fa) v(xdut.xs1.fb) v(xdut.xs1.tail) v(OUT) i(vdd) i(vddd) v(READY)
 else

@@ -61,8 +61,36 @@ xanalog VDD 0 VDDD IN OUT HPCS IREF EN bias_en floor_en handover unclamp unmute 
 xseq VDDD 0 CLK RST_N EN ready_p ready_n asleep bias_en floor_en handover unclamp unmute READY seq_cosim
 
 .control
+* Run until the supply has stayed under 1 uA for a little over 100 us, checked every
+* 100 us after EN falls, and never past tstop. With EN back high the run lasts to tstop.
+let hold = 100u
+if tlow > 0
+  let tcheck = tstop
+  let checks = 0
+else
+  let tcheck = tsleep + 2 * hold
+  let checks = floor((tstop - tcheck) / hold)
+end
+let tfrom = tcheck - hold - 10u
 save v(OUT) v(IN) v(HPCS) v(EN) v(READY) v(unclamp) v(ready_p) v(ready_n) v(asleep) i(vdd) i(vddd) i(vmp) i(vmn) i(vps) i(vns)
+stop when time > $&tcheck
 tran 0.5u $&tstop 0 1u uic
+repeat $&checks
+  setplot tran1
+  let supply = abs(i(vdd) + i(vddd))
+  meas tran supply_max MAX supply from=$&const.tfrom to=$&const.tcheck
+  if supply_max < 1u
+    break
+  end
+  setplot const
+  let tcheck = tcheck + hold
+  let tfrom = tcheck - hold - 10u
+  delete all
+  stop when time > $&tcheck
+  resume
+end
+setplot tran1
+
 let imp = i(vmp) - i(vps)
 let imn = i(vmn) - i(vns)
 wrdata whole.txt v(OUT) v(IN) v(HPCS) v(EN) v(READY) v(unclamp) v(ready_p) v(ready_n) v(asleep) i(vdd) i(vddd) imp imn

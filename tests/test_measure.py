@@ -659,7 +659,11 @@ def test_whole_bench_refuses_a_run_that_ends_awake(tmp_path, capsys):
     write_whole_bench(tmp_path, 2e-3, 1e-3, asleep_after=2.95e-3)
     with pytest.raises(measure.MeasureError):
         measure.whole(str(tmp_path), 1.2)
-    write_whole_bench(tmp_path, 2e-3, 1e-3, short=True)
+    # cut short 50 us before the end, while awake, or with EN back high
+    write_whole_bench(tmp_path, 2e-3, 1e-3, asleep_after=2.9e-3, short=True)
+    with pytest.raises(measure.MeasureError):
+        measure.whole(str(tmp_path), 1.2)
+    write_whole_bench(tmp_path, 0.0, 0.0, tlow=50e-6, again_ready=0.6e-3, short=True)
     with pytest.raises(measure.MeasureError):
         measure.whole(str(tmp_path), 1.2)
 
@@ -991,7 +995,13 @@ def test_pop_signal_refuses_the_wrong_peak_or_no_inversion(tmp_path):
 def test_pop_signal_fails_on_missing_short_or_garbled_input(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.pop_signal(str(tmp_path))
-    pop_run(tmp_path, short=True)
+    # cut short 0.3 ms before the end, while still awake, or run past tstop
+    pop_run(tmp_path, short=True, asleep_at=5.85e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.pop_signal(str(tmp_path))
+    pop_run(tmp_path)
+    (tmp_path / "pop_signal.params").write_text(
+        f"peak 1 freq 20 vtone 0.5 tsleep {POP_SLEEP:g} tstop 5e-3 vdig 1.2\n")
     with pytest.raises(measure.MeasureError):
         measure.pop_signal(str(tmp_path))
     pop_run(tmp_path)
