@@ -1,6 +1,6 @@
 # Pocalm build
 
-CELLS := stage1 stage2 output_stage floor_p floor_n cm_buffer bias level_up level_down feedback compensation
+CELLS := stage1 stage2 output_stage floor_p floor_n cm_buffer bias wake level_up level_down feedback compensation
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
 NETLISTS := $(CELLS:%=build/schematic/%.spice)

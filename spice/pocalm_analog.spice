@@ -17,8 +17,11 @@ xlu_unmute VDD VSS VDDD unmute_d unmute level_up
 xld_p VDD VSS VDDD ready_p ready_p_d level_down
 xld_n VDD VSS VDDD ready_n ready_n_d level_down
 
-* bias, ramps, clamp and mute shunt
-xbias VDD VSS IREF bias_en floor_en handover unclamp unmute wake ib_s1 ib_s2 ib_fp ib_fn ib_cb iref_fp iref_fn x1 ref2 mid vcb sleep sleepb hold holdb hp hn bias
+* bias distribution
+xbias VDD VSS IREF bias_on bias_off vf pg nb ib_s1 ib_s2 ib_fp ib_fn ib_cb iref_fp iref_fn bias
+
+* wake and power-down ramps, clamp and mute shunt
+xwake VDD VSS pg nb bias_en floor_en handover unclamp unmute wake x1 ref2 mid vcb bias_on bias_off vf sleep sleepb hold holdb hp hn wake
 
 * common buffer
 xcb VDD VSS HPCS vcb ib_cb sleepb cm_buffer
