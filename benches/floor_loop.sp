@@ -25,7 +25,7 @@ iproben 0 NSF dc 0 ac {iacn}
 rload OUT cm 16
 cload OUT cm 100p
 
-xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d handover_d unclamp_d unmute_d ready_p_d ready_n_d OUT PS PSF NS NSF VDD 0 pocalm_analog
+xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d handover_d unclamp_d unmute_d ready_p_d ready_n_d asleep_d OUT PS PSF NS NSF VDD 0 pocalm_analog
 
 .control
 * two injections per loop, at the idle point and at 2 mA

@@ -23,7 +23,7 @@ lload OUT lo {lload}
 rload lo cm 16
 cload OUT cm 100p
 
-xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d handover_d unclamp_d unmute_d ready_p_d ready_n_d OUTF ps ps ns ns VDD 0 pocalm_analog
+xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d handover_d unclamp_d unmute_d ready_p_d ready_n_d asleep_d OUTF ps ps ns ns VDD 0 pocalm_analog
 
 .control
 * sweep voltage then current injection, with the load and without

@@ -38,7 +38,7 @@ CUT_PORTS = [cut[3] for cut in CUTS] + ["x1", "gp", "gn", "inn", "vcb"]
 
 # awake driver, loop closed
 TOP_PORTS = ("VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d handover_d unclamp_d unmute_d "
-             "ready_p_d ready_n_d OUT ps psf ns nsf VDDO VSSO")
+             "ready_p_d ready_n_d asleep_d OUT ps psf ns nsf VDDO VSSO")
 
 
 def progress(text):

@@ -51,13 +51,14 @@ runclamp unclamps unclamp_d 1k
 runmute unmutes unmute_d 1k
 xcrp ready_p_d 0 cparasitic C=5f
 xcrn ready_n_d 0 cparasitic C=5f
+xcas asleep_d 0 cparasitic C=5f
 
 vin in1 cm 0
 rin in1 IN 10
 rload OUT cm 16
 cload OUT cm 100p
 
-xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d handover_d unclamp_d unmute_d ready_p_d ready_n_d
+xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d handover_d unclamp_d unmute_d ready_p_d ready_n_d asleep_d
 + OUT ps ps ns ns VDD 0 pocalm_analog
 
 .control

@@ -19,7 +19,7 @@ rin in1 IN 10
 rload OUT cm 16
 cload OUT cm 100p
 
-xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d handover_d unclamp_d unmute_d ready_p_d ready_n_d OUT ps psf ns nsf VDDO VSSO pocalm_analog
+xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d handover_d unclamp_d unmute_d ready_p_d ready_n_d asleep_d OUT ps psf ns nsf VDDO VSSO pocalm_analog
 
 .control
 save v(OUT) v(IN) i(vmp) i(vmn) i(vps) i(vns)

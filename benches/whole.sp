@@ -41,7 +41,7 @@ rload OUT cm 16
 cload OUT cm 100p
 
 * the core wired as pocalm_core wires it, with its output stage metered
-xanalog VDD 0 VDDD IN OUT HPCS IREF EN bias_en floor_en handover unclamp unmute ready_p ready_n OUT ps psf ns nsf VDDO VSSO pocalm_analog
+xanalog VDD 0 VDDD IN OUT HPCS IREF EN bias_en floor_en handover unclamp unmute ready_p ready_n asleep OUT ps psf ns nsf VDDO VSSO pocalm_analog
 xseq VDDD 0 CLK RST_N EN ready_p ready_n bias_en floor_en handover unclamp unmute READY seq_cosim
 
 .control

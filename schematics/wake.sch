@@ -29,6 +29,7 @@ C {opin.sym} -400 230 0 0 {name=p_hold lab=hold}
 C {opin.sym} -400 250 0 0 {name=p_holdb lab=holdb}
 C {opin.sym} -400 270 0 0 {name=p_hp lab=hp}
 C {opin.sym} -400 290 0 0 {name=p_hn lab=hn}
+C {opin.sym} -400 310 0 0 {name=p_asleep lab=asleep}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 1600 0 0 {name=Mna1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1570 0 1 {name=l87 lab=na1}
 C {lab_pin.sym} 680 1600 0 0 {name=l88 lab=bias_en}
@@ -715,3 +716,82 @@ C {sg13g2_pr/rppd.sym} 9300 2280 0 0 {name=Rcl2 w=1e-6 l=23e-6 model=rppd body=V
 C {lab_pin.sym} 9300 2250 0 1 {name=l549 lab=clx2}
 C {lab_pin.sym} 9300 2310 0 1 {name=l550 lab=x1}
 T {6 kohm, clamp gain near 9 until the holds are gone} 9370 2270 0 0 0.2 0.2 {}
+T {Asleep detector} 10000 -360 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 10000 0 0 0 {name=Mau l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 10020 -30 0 1 {name=la1 lab=VDD}
+C {lab_pin.sym} 9980 0 0 0 {name=la2 lab=bias_on}
+C {lab_pin.sym} 10020 30 0 1 {name=la3 lab=idle}
+C {lab_pin.sym} 10020 0 0 1 {name=la4 lab=VDD}
+T {about 0.1 uA, charges idle only once the bias is released} 10090 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 10000 160 0 0 {name=Mad l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 10020 130 0 1 {name=la5 lab=idle}
+C {lab_pin.sym} 9980 160 0 0 {name=la6 lab=bias_on}
+C {lab_pin.sym} 10020 190 0 1 {name=la7 lab=VSS}
+C {lab_pin.sym} 10020 160 0 1 {name=la8 lab=VSS}
+T {clears idle at once on wake} 10090 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 10000 320 0 0 {name=Man l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 10020 290 0 1 {name=la9 lab=idle}
+C {lab_pin.sym} 9980 320 0 0 {name=la10 lab=nb}
+C {lab_pin.sym} 10020 350 0 1 {name=la11 lab=VSS}
+C {lab_pin.sym} 10020 320 0 1 {name=la12 lab=VSS}
+T {holds idle low while any NMOS copy still conducts} 10090 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 10000 480 0 0 {name=Cai model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 10000 450 0 1 {name=la13 lab=idle}
+C {lab_pin.sym} 10000 510 0 1 {name=la14 lab=VSS}
+T {0.6 pF, idle rises about 5 us after the release} 10070 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 10000 640 0 0 {name=Msp1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 10020 610 0 1 {name=la15 lab=VDD}
+C {lab_pin.sym} 9980 640 0 0 {name=la16 lab=idle}
+C {lab_pin.sym} 10020 670 0 1 {name=la17 lab=sp}
+C {lab_pin.sym} 10020 640 0 1 {name=la18 lab=VDD}
+T {Schmitt trigger, upper stack} 10090 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 10000 800 0 0 {name=Msp2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 10020 770 0 1 {name=la19 lab=sp}
+C {lab_pin.sym} 9980 800 0 0 {name=la20 lab=idle}
+C {lab_pin.sym} 10020 830 0 1 {name=la21 lab=awake}
+C {lab_pin.sym} 10020 800 0 1 {name=la22 lab=VDD}
+T {Schmitt trigger, upper stack} 10090 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 10000 960 0 0 {name=Msp3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 10020 930 0 1 {name=la23 lab=sp}
+C {lab_pin.sym} 9980 960 0 0 {name=la24 lab=awake}
+C {lab_pin.sym} 10020 990 0 1 {name=la25 lab=VSS}
+C {lab_pin.sym} 10020 960 0 1 {name=la26 lab=VDD}
+T {Schmitt feedback, lowers the falling threshold} 10090 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 10000 1120 0 0 {name=Msn2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 10020 1090 0 1 {name=la27 lab=awake}
+C {lab_pin.sym} 9980 1120 0 0 {name=la28 lab=idle}
+C {lab_pin.sym} 10020 1150 0 1 {name=la29 lab=sn}
+C {lab_pin.sym} 10020 1120 0 1 {name=la30 lab=VSS}
+T {Schmitt trigger, lower stack} 10090 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 10000 1280 0 0 {name=Msn1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 10020 1250 0 1 {name=la31 lab=sn}
+C {lab_pin.sym} 9980 1280 0 0 {name=la32 lab=idle}
+C {lab_pin.sym} 10020 1310 0 1 {name=la33 lab=VSS}
+C {lab_pin.sym} 10020 1280 0 1 {name=la34 lab=VSS}
+T {Schmitt trigger, lower stack} 10090 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 10000 1440 0 0 {name=Msn3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 10020 1410 0 1 {name=la35 lab=VDD}
+C {lab_pin.sym} 9980 1440 0 0 {name=la36 lab=awake}
+C {lab_pin.sym} 10020 1470 0 1 {name=la37 lab=sn}
+C {lab_pin.sym} 10020 1440 0 1 {name=la38 lab=VSS}
+T {Schmitt feedback, raises the rising threshold} 10090 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 10700 0 0 0 {name=Mai1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 10720 -30 0 1 {name=la39 lab=VDD}
+C {lab_pin.sym} 10680 0 0 0 {name=la40 lab=awake}
+C {lab_pin.sym} 10720 30 0 1 {name=la41 lab=asleep}
+C {lab_pin.sym} 10720 0 0 1 {name=la42 lab=VDD}
+T {inverter, asleep} 10790 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 10700 160 0 0 {name=Mai2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 10720 130 0 1 {name=la43 lab=asleep}
+C {lab_pin.sym} 10680 160 0 0 {name=la44 lab=awake}
+C {lab_pin.sym} 10720 190 0 1 {name=la45 lab=VSS}
+C {lab_pin.sym} 10720 160 0 1 {name=la46 lab=VSS}
+T {inverter, asleep} 10790 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 10700 320 0 0 {name=Cw12 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 10700 290 0 1 {name=la47 lab=idle}
+C {lab_pin.sym} 10700 350 0 1 {name=la48 lab=VSS}
+T {estimated wire load, 10 fF} 10770 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 10700 480 0 0 {name=Cw13 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 10700 450 0 1 {name=la49 lab=asleep}
+C {lab_pin.sym} 10700 510 0 1 {name=la50 lab=VSS}
+T {estimated wire load, 10 fF} 10770 470 0 0 0.2 0.2 {}

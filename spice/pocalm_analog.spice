@@ -3,7 +3,7 @@
 * OUTF, PSF and NSF return the main loop and the two floor loops. The level above ties
 * them to OUT, PS and NS, and the loop benches break them there. VDDO and VSSO supply the
 * output stage alone, so a bench can meter MP and MN once the stage is drawn.
-.subckt pocalm_analog VDD VSS VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d handover_d unclamp_d unmute_d ready_p_d ready_n_d OUTF PS PSF NS NSF VDDO VSSO
+.subckt pocalm_analog VDD VSS VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d handover_d unclamp_d unmute_d ready_p_d ready_n_d asleep_d OUTF PS PSF NS NSF VDDO VSSO
 
 * level shifters from the sequencer
 xlu_en VDD VSS VDDD EN wake level_up
@@ -13,15 +13,16 @@ xlu_handover VDD VSS VDDD handover_d handover level_up
 xlu_unclamp VDD VSS VDDD unclamp_d unclamp level_up
 xlu_unmute VDD VSS VDDD unmute_d unmute level_up
 
-* loop-ready flags back to the sequencer
+* loop-ready and asleep flags back to the sequencer
 xld_p VDD VSS VDDD ready_p ready_p_d level_down
 xld_n VDD VSS VDDD ready_n ready_n_d level_down
+xld_asleep VDD VSS VDDD asleep asleep_d level_down
 
 * bias distribution
 xbias VDD VSS IREF bias_on bias_off vf pg nb ib_s1 ib_s2 ib_fp ib_fn ib_cb iref_fp iref_fn bias
 
 * wake and power-down ramps, clamp and mute shunt
-xwake VDD VSS pg nb bias_en floor_en handover unclamp unmute wake x1 ref2 mid vcb bias_on bias_off vf sleep sleepb hold holdb hp hn wake
+xwake VDD VSS pg nb bias_en floor_en handover unclamp unmute wake x1 ref2 mid vcb bias_on bias_off vf sleep sleepb hold holdb hp hn asleep wake
 
 * common buffer
 xcb VDD VSS HPCS vcb ib_cb sleepb cm_buffer

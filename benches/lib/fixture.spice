@@ -16,6 +16,7 @@ runmute awake unmute_d 1k
 * sequencer inputs
 xcrp ready_p_d 0 cparasitic C=5f
 xcrn ready_n_d 0 cparasitic C=5f
+xcas asleep_d 0 cparasitic C=5f
 
 * The awake operating point converges only with the level shifter latches hinted and a
 * 1 Gohm shunt on every node. ngspice applies every .option line whatever the .if
