@@ -37,7 +37,7 @@ rin in1 IN 10
 rload OUT cm 16
 cload OUT cm 100p
 
-xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d handover_d unclamp_d unmute_d ready_p_d ready_n_d OUT ps ps ns ns VDD 0 pocalm_analog
+xdut VDD 0 VDDD IN OUT HPCS IREF EN bias_en_d floor_en_d handover_d unclamp_d unmute_d ready_p_d ready_n_d asleep_d OUT ps ps ns ns VDD 0 pocalm_analog
 
 .control
 * EN falls and clears every sequencer output at once
