@@ -598,9 +598,12 @@ def pop_signal(folder):
     """Largest 20 us output step from EN's fall at a tone peak until asleep, in mV."""
     table = load_wrdata(os.path.join(folder, "pop_signal.txt"), POP_SIGNAL)
     run = load_params(os.path.join(folder, "pop_signal.params"))
-    for key in ("peak", "vtone", "tsleep", "tstop", "vdig"):
+    for key in ("peak", "vtone", "tready_out", "tsleep", "tstop", "vdig"):
         if key not in run:
             raise MeasureError(f"pop_signal.params gives no {key}")
+    if run["tready_out"] > run["tsleep"] - 50e-6:
+        raise MeasureError(f"the unmute fade ends at {run['tready_out'] * 1e3:.4g} ms, too close to EN's fall "
+                           f"at {run['tsleep'] * 1e3:.4g} ms")
     t = table["time"]
     half = run["vdig"] / 2
     out = table["out"] - table["hpcs"]

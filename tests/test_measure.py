@@ -925,7 +925,7 @@ POP_SLEEP = 0.2e-3
 
 
 def pop_run(tmp_path, peak=1, step_mv=4.0, asleep_at=2.5e-3, stop=6.2e-3, en_at=POP_SLEEP, gain=-1.0,
-            short=False, glitch=0.0):
+            short=False, glitch=0.0, ready_out=0.1e-3):
     # A 20 Hz tone peaks at 0.2 ms and EN falls there. OUT holds the inverted peak, then
     # fades to the common along a ramp of step_mv in any 20 us, and the supply falls from
     # 1.4 mA to 20 nA at asleep_at.
@@ -940,7 +940,7 @@ def pop_run(tmp_path, peak=1, step_mv=4.0, asleep_at=2.5e-3, stop=6.2e-3, en_at=
     rows = len(t) - 100 if short else len(t)
     write_table(tmp_path / "pop_signal.txt", t[:rows], [c[:rows] for c in columns])
     (tmp_path / "pop_signal.params").write_text(
-        f"peak {peak} freq 20 vtone 0.5 tsleep {POP_SLEEP:g} tstop {stop:g} vdig 1.2\n")
+        f"peak {peak} freq 20 vtone 0.5 tready_out {ready_out:g} tsleep {POP_SLEEP:g} tstop {stop:g} vdig 1.2\n")
 
 
 def pop_figures(tmp_path, capsys):
@@ -981,13 +981,16 @@ def test_pop_signal_refuses_a_run_that_ends_awake(tmp_path, capsys):
 def test_pop_signal_refuses_the_wrong_peak_or_no_inversion(tmp_path):
     pop_run(tmp_path)
     (tmp_path / "pop_signal.params").write_text(
-        f"peak -1 freq 20 vtone 0.5 tsleep {POP_SLEEP:g} tstop 6.2e-3 vdig 1.2\n")
+        f"peak -1 freq 20 vtone 0.5 tready_out 1e-4 tsleep {POP_SLEEP:g} tstop 6.2e-3 vdig 1.2\n")
     with pytest.raises(measure.MeasureError):
         measure.pop_signal(str(tmp_path))
     pop_run(tmp_path, gain=1.0)
     with pytest.raises(measure.MeasureError):
         measure.pop_signal(str(tmp_path))
     pop_run(tmp_path, en_at=0.3e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.pop_signal(str(tmp_path))
+    pop_run(tmp_path, ready_out=0.17e-3)
     with pytest.raises(measure.MeasureError):
         measure.pop_signal(str(tmp_path))
 
@@ -1001,7 +1004,7 @@ def test_pop_signal_fails_on_missing_short_or_garbled_input(tmp_path):
         measure.pop_signal(str(tmp_path))
     pop_run(tmp_path)
     (tmp_path / "pop_signal.params").write_text(
-        f"peak 1 freq 20 vtone 0.5 tsleep {POP_SLEEP:g} tstop 5e-3 vdig 1.2\n")
+        f"peak 1 freq 20 vtone 0.5 tready_out 1e-4 tsleep {POP_SLEEP:g} tstop 5e-3 vdig 1.2\n")
     with pytest.raises(measure.MeasureError):
         measure.pop_signal(str(tmp_path))
     pop_run(tmp_path)
