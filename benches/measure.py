@@ -259,12 +259,10 @@ def whole(folder, vdig, floor_ma=0.6):
     out = table["out"] - table["hpcs"]
     supply = -(table["idd"] + table["iddd"])
 
-    # The deck stops once the driver is asleep, and never runs past tstop. With EN
-    # back high it must run to tstop.
+    # The deck stops once the driver is asleep, or with EN back high once it is awake
+    # again, and never runs past tstop.
     if t[-1] > times["tstop"] * (1 + 1e-3):
         raise MeasureError(f"run ended at {t[-1] * 1e3:.4g} ms, past {times['tstop'] * 1e3:.4g} ms")
-    if times["tlow"] > 0 and t[-1] < times["tstop"] * (1 - 1e-6):
-        raise MeasureError(f"run ended at {t[-1] * 1e3:.4g} ms, short of {times['tstop'] * 1e3:.4g} ms")
 
     # gain over the second period, which must come out inverted
     if tsleep < ttone + 2 * period:

@@ -7,16 +7,19 @@
 * EN falls sleep_delay after the tone starts, two periods and 50 us by default, and the
 * run lasts tpd after that, so that it ends asleep at every corner
 .param ten=30u ttone=1.1m sleep_delay=1.87857m tsleep={ttone + sleep_delay} tpd=6m
-* With tlow above zero, EN comes back tlow after it fell, and the run lasts until the
-* second wake has had tagain to settle.
-.param tlow=0 tagain=1.5m
-.param twake={tsleep + tlow} tstop={tlow > 0 ? twake + tpd + tagain : tsleep + tpd}
+* With tlow above zero, EN comes back tlow after it fell, and the run lasts until tagain
+* after READY rises again, and never past a bound that allows the whole power-down and
+* a wake.
+.param tlow=0 tagain=300u
+.param twake={tsleep + tlow} tstop={tlow > 0 ? twake + tpd + 1.5m : tsleep + tpd}
 .param tclk={tlow > 0 ? tstop : ttone}
 .csparam ten={ten}
 .csparam ttone={ttone}
 .csparam tsleep={tsleep}
 .csparam twake={twake}
 .csparam tlow={tlow}
+.csparam tagain={tagain}
+.csparam vdig={vdig}
 .csparam freq={freq}
 .csparam tstop={tstop}
 .csparam sleep_delay={sleep_delay}
@@ -62,10 +65,12 @@ xseq VDDD 0 CLK RST_N EN ready_p ready_n asleep bias_en floor_en handover unclam
 
 .control
 * Run until the supply has stayed under 1 uA for a little over 100 us, checked every
-* 100 us after EN falls, and never past tstop. With EN back high the run lasts to tstop.
+* 100 us after EN falls, and never past tstop. With EN back high, stop just after it
+* rises and wait for READY below.
 let hold = 100u
+let half = vdig / 2
 if tlow > 0
-  let tcheck = tstop
+  let tcheck = twake + 20u
   let checks = 0
 else
   let tcheck = tsleep + 2 * hold
@@ -87,6 +92,18 @@ repeat $&checks
   let tfrom = tcheck - hold - 10u
   delete all
   stop when time > $&tcheck
+  resume
+end
+setplot const
+if tlow > 0
+  delete all
+  stop when v(READY) > $&const.half
+  resume
+  setplot tran1
+  meas tran tready_again when v(READY)=$&const.half rise=1 td=$&const.twake
+  let tend = tready_again + $&const.tagain
+  delete all
+  stop when time > $&tend
   resume
 end
 setplot tran1

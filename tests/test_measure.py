@@ -663,7 +663,7 @@ def test_whole_bench_refuses_a_run_that_ends_awake(tmp_path, capsys):
     write_whole_bench(tmp_path, 2e-3, 1e-3, asleep_after=2.9e-3, short=True)
     with pytest.raises(measure.MeasureError):
         measure.whole(str(tmp_path), 1.2)
-    write_whole_bench(tmp_path, 0.0, 0.0, tlow=50e-6, again_ready=0.6e-3, short=True)
+    write_whole_bench(tmp_path, 0.0, 0.0, tlow=50e-6, again_ready=1.92e-3, short=True)
     with pytest.raises(measure.MeasureError):
         measure.whole(str(tmp_path), 1.2)
 
