@@ -117,6 +117,19 @@ Every step that ran stays under the 10 mV limit. Sample 5 stopped with 'timestep
 
 With EN falling at the tone's peak, OUT sits 0.52 V below the common when the power-down starts. It holds there for 400 µs, then the mute shunt fades the held input in about 250 µs, and OUT is within 15 mV of the common 800 µs after EN fell. That fade moves OUT by 62 mV in 20 µs. Any power-down that returns a held 0.5 V within the plan's 400 µs moves OUT by at least 25 mV in some 20 µs, so this case needs a fade of well over 1 ms shaped in conductance, not only a slower ramp. It stays listed in `signoff/pending`.
 
+## EN low for 50 µs
+
+`make whole-en-low` runs the whole bench at tt with EN low for 50 µs, from 2.979 to 3.029 ms, after the tone. It prints the largest 20 µs step from EN's fall to the end, the second wake's READY and settling from EN's return, and the time ASLEEP takes to rise after EN falls. It ran on commit 3cd3750 (wake cell with its ASLEEP detector, sequencer at 100 kHz, floor amplifiers and output stage extracted), with the bench of that commit, which ran to a fixed 10.53 ms. The bench now stops 300 µs after READY rises again. The run used 1345 CPU seconds.
+
+| Figure | Value |
+|---|---|
+| largest 20 µs step from EN's fall (mV) | 5.09 |
+| READY again, from EN's return (ms) | 1.826 |
+| settling within 5 mV, from EN's return (ms) | 1.826 |
+| ASLEEP after EN falls (ms) | 1.165 |
+
+The power-down carried on through the 50 µs pulse. The shunt faded OUT from −19.9 mV to the common between 3.6 and 3.9 ms, ASLEEP rose at 4.145 ms, the sequencer then woke the driver, and READY rose at 4.855 ms with OUT back at −19.9 mV. No step exceeded the 10 mV limit and nothing stuck, but the settling from EN's return is 1.83 ms, over the 1 ms wake limit, which holds only after a full power-down. At tt the least EN-low time after which the 1 ms wake holds is therefore 1.17 ms, the time ASLEEP takes to rise, with the present fast fade. A slower power-down fade will lengthen it.
+
 ## Input pair stress by state
 
 `signoff sim signoff/pocalm.toml stress --corner C --samples 0 --at state=S` ran the stress bench once for each state at each corner, on the circuits of commit d4d4183. Every run completed and every figure is within the 1.2 V limit. The table gives the largest voltage across any terminal pair of the sg13_lv input pair, the pair and the time.
