@@ -13,7 +13,7 @@
 .param tawake=50u tpd=6m
 * bound on the run, with the whole ready timeout
 .param tbound={tfloor + 2m + (ready_filter + 1 + handover_time + clamp_release + fade) * clock + tawake + tpd}
-.param edge=20n
+.param edge=20n tmax=2u
 .csparam clock={clock}
 .csparam ten={ten}
 .csparam tbias={tbias}
@@ -27,6 +27,7 @@
 .csparam tbound={tbound}
 .csparam twindow={twindow}
 .csparam edge={edge}
+.csparam tmax={tmax}
 .csparam vdig={vdig}
 
 * Backward Euler only. With second-order Gear the run stopped on a time step at the
@@ -80,7 +81,7 @@ alter @vfloor[pwl] = [ 0 0 $&tfloor 0 $&tfloor_e $&vdig ]
 * the same run. The cold wait is passed once.
 save i(vdd) i(vddd) v(EN) v(handover_d) v(ready_p_d) v(ready_n_d) v(OUT) v(HPCS)
 stop when time > $&tfloor
-tran 1u $&tbound 0 2u uic
+tran 1u $&tbound 0 $&tmax uic
 delete all
 stop when v(ready_p_d) > $&half
 resume
