@@ -142,7 +142,7 @@ The power-down carried on through the 50 µs pulse. The shunt faded OUT from −
 
 States 1 and 3 share the VDD ramp and the clocked wake, and their worst point is the same, 3 to 4 µs after EN rises, when the tail reaches 1.36 V (tt) to 1.48 V (slow) while one folding node is still near 0.4 V. After 1 ms, through the tone, the reset at the tone peak, EN low and EN high with CLK stopped, the pair stays within 0.79 V at tt and 0.88 V at slow. In state 2 the worst point at tt and fast is the positive output peak of the 2 Vpp tone, where OUT clips at 1.65 V (tt) and 1.74 V (fast) and fa falls to 0.37 V. At the slow corner it is the end of the negative step overload. IN steps back up by 0.8 V faster than OUT can follow from 1.54 V, so inn rises to 1.2 V, and fb falls to 0.40 V under a 1.48 V tail.
 
-State 4, the power-down after RST_N and EN fall at the tone's first peak, run until asleep, was run once at tt on commit 42c62f4 through the clocked wake at 100 kHz. The pair stayed within 0.951 V, fa to tail at 0.146 ms, in the wake as in state 1, and the driver was asleep 1.109 ms after EN fell. The run used 571 CPU seconds. State 3 ran at tt on commit 8b1373e. It gave the same 0.951 V in the wake, and with EN back high at 1.7 ms and CLK stopped the driver stayed down and was asleep 0.872 ms after EN fell, in 858 CPU seconds. State 1 at 100 kHz and every state at slow and fast have not been run on the new bench.
+State 4, the power-down after RST_N and EN fall at the tone's first peak, run until asleep, was run once at tt on commit 42c62f4 through the clocked wake at 100 kHz. The pair stayed within 0.951 V, fa to tail at 0.146 ms, in the wake as in state 1, and the driver was asleep 1.109 ms after EN fell. The run used 571 CPU seconds. State 3 ran at tt on commit 2125c5e. It gave the same 0.951 V in the wake, and with EN back high at 1.7 ms and CLK stopped the driver stayed down and was asleep 0.872 ms after EN fell, in 858 CPU seconds. State 1 at 100 kHz and every state at slow and fast have not been run on the new bench.
 
 ## Model bench and model records
 
