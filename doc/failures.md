@@ -183,3 +183,5 @@ Trials at tt and 85 °C on design netlists gave 5.84 µVrms with 1.5 times the s
 The pop_signal bench first started from the awake operating point, as the thd bench does, and dropped EN at the tone's peak. At tt it stopped on a time step 0.64 ms after EN fell with second-order Gear ("trouble with node refd") and 0.71 ms after it with backward Euler ("trouble with node hpcs"), with the driver still drawing 1.36 mA. The same deck with a 1 mV tone stopped 0.72 ms after EN fell, so the stop does not come from the tone. The pd bench, run in one pass at the 100 kHz counts with a 2 ms cold wait, stopped the same way at tt 0.58 ms after EN fell, as the supply current fell through 1 mA in the bias release, where the two-pass deck with a 4 ms cold wait had run through in CI. Each of these runs used the bias cell as it was before the wake cell was split out of it. The stops move with changes that the circuit does not see, as in the earlier detector stops above, so they are not yet tied to a circuit fault. The pop_signal bench now wakes the driver with timed sequencer outputs from power-up, as the pd bench does, rather than from the awake operating point. With the wake cell split out of bias and its ASLEEP detector added, the stress bench's state 4, started from the awake operating point with the 1 GΩ node shunt, stopped the same way at tt 0.2 ms after EN fell ("trouble with node hpcs"), and the awake operating point without the shunt was still in gmin stepping after 2 CPU minutes. State 4 therefore repeats the clocked wake of state 1 without the shunt. The woken pop_signal bench ran through at tt.
 
 At the slow corner, on commit 3cd3750 (wake cell with its ASLEEP detector), the one-pass pd bench stopped on a time step 20 ns after EN started to fall ("trouble with node xdut.nb"), the stop that the two-pass deck with a 4 ms cold wait had met, so a 2 ms cold wait passed once does not remove it. With a 1 µs step limit the run passed EN's fall and stopped 0.71 ms later ("trouble with node hpcs"), in the power-down, as the tt runs did. The woken pop_signal bench at slow stopped 0.92 ms after EN fell ("trouble with node hpcs"), after the mute shunt's fade had moved OUT by 52.3 mV in 20 µs, with the supply still at 1.29 mA.
+
+The whole bench at the slow corner, with the sequencer at 100 kHz and the wake cell, woke the driver (READY 0.765 ms after EN) and stopped on a time step 1.36 ms after EN fell, as the supply fell through 0.9 mA in the bias release. The bench of commit f31d64b ran through this part at slow with the bias cell before the split and a 1 MHz clock.
