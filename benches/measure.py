@@ -192,6 +192,33 @@ def largest_pair_voltage(table, nodes):
     return worst, when
 
 
+ASLEEP_CURRENT = 1e-6
+ASLEEP_HOLD = 100e-6
+
+
+def asleep_since(time, supply, start):
+    """Time after start from which the supply current stays under ASLEEP_CURRENT.
+
+    The run must end asleep: the current has to have stayed under the limit for at
+    least ASLEEP_HOLD before its last point."""
+    mask = time >= start
+    t, i = time[mask], np.abs(supply[mask])
+    if len(t) < 2:
+        raise MeasureError("no points after the power-down starts")
+    awake = np.nonzero(i >= ASLEEP_CURRENT)[0]
+    if len(awake) == 0:
+        since = float(t[0])
+    elif awake[-1] + 1 < len(t):
+        since = float(t[awake[-1] + 1])
+    else:
+        since = math.inf
+    if t[-1] - since < ASLEEP_HOLD:
+        raise MeasureError(f"the run ends awake: the supply draws {i[-1] * 1e6:.4g} uA at "
+                           f"{t[-1] * 1e3:.4g} ms, and has not stayed under "
+                           f"{ASLEEP_CURRENT * 1e6:g} uA for {ASLEEP_HOLD * 1e6:g} us")
+    return since
+
+
 def value_at(time, value, when):
     if when < time[0] or when > time[-1]:
         raise MeasureError(f"time {when:g} s lies outside the data")
@@ -217,16 +244,25 @@ def load_params(path):
         raise MeasureError(f"{path}: garbled")
 
 
-WHOLE = ["out", "in", "hpcs", "en", "ready", "unclamp", "ready_p", "ready_n", "idd", "imp", "imn"]
+WHOLE = ["out", "in", "hpcs", "en", "ready", "unclamp", "ready_p", "ready_n", "asleep", "idd", "iddd", "imp", "imn"]
 
 
 def whole(folder, vdig, floor_ma=0.6):
     table = load_wrdata(os.path.join(folder, "whole.txt"), WHOLE)
     times = load_params(os.path.join(folder, "whole.params"))
+    for key in ("ten", "ttone", "tsleep", "twake", "tlow", "tstop", "freq"):
+        if key not in times:
+            raise MeasureError(f"whole.params gives no {key}")
     t = table["time"]
     ten, ttone, tsleep, freq = times["ten"], times["ttone"], times["tsleep"], times["freq"]
     period = 1.0 / freq
     out = table["out"] - table["hpcs"]
+    supply = -(table["idd"] + table["iddd"])
+
+    # The deck stops once the driver is asleep, or with EN back high once it is awake
+    # again, and never runs past tstop.
+    if t[-1] > times["tstop"] * (1 + 1e-3):
+        raise MeasureError(f"run ended at {t[-1] * 1e3:.4g} ms, past {times['tstop'] * 1e3:.4g} ms")
 
     # gain over the second period, which must come out inverted
     if tsleep < ttone + 2 * period:
@@ -253,6 +289,25 @@ def whole(folder, vdig, floor_ma=0.6):
     print(f"step_sleep_mv = {step_sleep * 1e3:.6g}")
     report("step_mv", max(step_wake, step_sleep), 1e3)
 
+    # ASLEEP after EN falls, which is the least EN-low time for a full wake
+    asleep = first_crossing(t, table["asleep"], vdig / 2, tsleep)
+    if asleep is not None:
+        print(f"asleep_rise_ms = {(asleep - tsleep) * 1e3:.6g}")
+
+    # EN back high: a second wake, which must settle and raise READY again
+    if times["tlow"] > 0:
+        twake = times["twake"]
+        if value_at(t, table["en"], twake - 1e-6) > vdig / 2 or value_at(t, table["en"], twake + 1e-6) < vdig / 2:
+            raise MeasureError("EN did not rise again when whole.params says")
+        again = first_crossing(t, table["ready"], vdig / 2, twake)
+        if again is None:
+            raise MeasureError(f"READY did not rise again within {(t[-1] - twake) * 1e3:.4g} ms of EN")
+        if t[-1] - again < 50e-6:
+            raise MeasureError("READY rose again too late to judge the settling")
+        settle = settle_time(t, out, twake, t[-1] - 50e-6, t[-1], 5e-3)
+        print(f"again_ready_ms = {(again - twake) * 1e3:.6g}")
+        report("again_settle_ms", max(settle, again - twake), 1e3)
+
     # floor loops: flag raised and device near its floor before unclamp
     t_unclamp = first_crossing(t, table["unclamp"], vdig / 2, ten)
     for side, flag, current in (("p", "ready_p", "imp"), ("n", "ready_n", "imn")):
@@ -267,7 +322,10 @@ def whole(folder, vdig, floor_ma=0.6):
         print(f"floor_{side}_start = {1 if started else 0}")
 
     # asleep again at the end
-    print(f"sleep_idd_ua = {abs(table['idd'][-1]) * 1e6:.6g}")
+    if times["tlow"] <= 0:
+        since = asleep_since(t, supply, tsleep)
+        print(f"asleep_ms = {(since - tsleep) * 1e3:.6g}")
+        print(f"sleep_idd_ua = {abs(supply[-1]) * 1e6:.6g}")
 
 
 def crossover(frequency, magnitude_db, phase_deg, least_gain_db=20.0):
@@ -354,14 +412,32 @@ def floor_loop(folder):
         report(f"pm_{side}_deg", min(margins))
 
 
+IDLE_WINDOW = 20e-6
+IDLE_CURRENT_SHARE = 0.002
+IDLE_OFFSET_MOVE = 0.02e-3
+
+
 def idle(folder, vdd, vdig):
     names = ["out", "hpcs", "idd", "iddd", "imp", "imn"]
     table = load_wrdata(os.path.join(folder, "idle.txt"), names)
     t = table["time"]
-    mask = t >= t[-1] - 20e-6
+    if t[-1] - t[0] < 2 * IDLE_WINDOW:
+        raise MeasureError(f"the run is shorter than two {IDLE_WINDOW * 1e6:g} us windows")
+    mask = t >= t[-1] - IDLE_WINDOW
     i_mp = abs(float(np.mean(table["imp"][mask])))
     i_mn = abs(float(np.mean(table["imn"][mask])))
     offset = float(np.mean((table["out"] - table["hpcs"])[mask]))
+
+    # The operating point must already be the idle state, so the window before the
+    # last one has to give the same figures. A latch left metastable would move them.
+    before = (t >= t[-1] - 2 * IDLE_WINDOW) & (t < t[-1] - IDLE_WINDOW)
+    earlier = min(abs(float(np.mean(table["imp"][before]))), abs(float(np.mean(table["imn"][before]))))
+    earlier_offset = float(np.mean((table["out"] - table["hpcs"])[before]))
+    if abs(earlier - min(i_mp, i_mn)) > IDLE_CURRENT_SHARE * min(i_mp, i_mn) \
+            or abs(earlier_offset - offset) > IDLE_OFFSET_MOVE:
+        raise MeasureError(f"the idle point is still moving: standing current {earlier * 1e3:.4g} then "
+                           f"{min(i_mp, i_mn) * 1e3:.4g} mA, offset {earlier_offset * 1e3:.4g} then "
+                           f"{offset * 1e3:.4g} mV")
     power = -float(np.mean(table["idd"][mask])) * vdd - float(np.mean(table["iddd"][mask])) * vdig
     if power <= 0:
         raise MeasureError(f"the supplies deliver {power * 1e3:.3g} mW, so their currents are misread")
@@ -374,21 +450,28 @@ def idle(folder, vdd, vdig):
 
 
 def stress(folder):
-    names = ["inp", "inn", "fa", "fb", "tail", "out", "idd", "ready"]
+    names = ["inp", "inn", "fa", "fb", "tail", "out", "idd", "iddd", "ready"]
     table = load_wrdata(os.path.join(folder, "stress.txt"), names)
     run = load_params(os.path.join(folder, "stress.params"))
-    for key in ("state", "tstop", "ready_by", "vdig"):
+    for key in ("state", "tstop", "ready_by", "tdown", "vdig"):
         if key not in run:
             raise MeasureError(f"stress.params gives no {key}")
     t = table["time"]
 
-    # a run cut short by a failed time step must not pass
-    if t[-1] < run["tstop"] * (1 - 1e-6):
+    # A state that powers down stops once asleep. Any other run cut short must not pass.
+    if t[-1] > run["tstop"] * (1 + 1e-3):
+        raise MeasureError(f"state {run['state']:g} ended at {t[-1] * 1e3:.4g} ms, past {run['tstop'] * 1e3:.4g} ms")
+    if run["tdown"] <= 0 and t[-1] < run["tstop"] * (1 - 1e-6):
         raise MeasureError(f"state {run['state']:g} ended at {t[-1] * 1e3:.4g} ms, short of {run['tstop'] * 1e3:.4g} ms")
 
     # the awake states count only if the wake has finished
     if value_at(t, table["ready"], run["ready_by"]) < run["vdig"] / 2:
         raise MeasureError(f"state {run['state']:g}: READY is low at {run['ready_by'] * 1e3:.4g} ms")
+
+    # a state that powers the driver down must end asleep
+    if run["tdown"] > 0:
+        since = asleep_since(t, -(table["idd"] + table["iddd"]), run["tdown"])
+        print(f"asleep_ms = {(since - run['tdown']) * 1e3:.6g}")
 
     # The bulk is tied to the tail, so gate, drain and tail pairs cover every terminal pair.
     worst = {device: largest_pair_voltage(table, nodes)
@@ -415,11 +498,11 @@ def window_drift(time, value, start, stop, points=400):
     return float(np.polyfit(grid - start, samples, 1)[0]) * (stop - start)
 
 
-def sequencer_handover(time, ready_p, ready_n, tfloor, half, ready_filter):
+def sequencer_handover(time, ready_p, ready_n, tfloor, half, ready_filter, clock):
     """Clock edge at which the sequencer raises handover, from both loop flags.
 
-    CLK rises at 0.5 us and every 1 us after. The flags pass two synchroniser flops
-    and must then hold for ready_filter clocks."""
+    CLK rises at half a clock and every clock after. The flags pass two synchroniser
+    flops and must then hold for ready_filter clocks."""
     rises = []
     for flag in (ready_p, ready_n):
         if value_at(time, flag, tfloor) >= half:
@@ -428,8 +511,8 @@ def sequencer_handover(time, ready_p, ready_n, tfloor, half, ready_filter):
     if None in rises:
         raise MeasureError("a floor loop never raised its ready flag")
     ready = max(rises)
-    first_edge = math.ceil((ready - 0.5e-6) / 1e-6) * 1e-6 + 0.5e-6
-    return ready, first_edge + (ready_filter + 1) * 1e-6
+    first_edge = math.ceil((ready - clock / 2) / clock) * clock + clock / 2
+    return ready, first_edge + (ready_filter + 1) * clock
 
 
 PD = ["idd", "iddd", "en", "handover", "ready_p", "ready_n", "out", "hpcs"]
@@ -446,7 +529,7 @@ def pd(folder):
     larger."""
     table = load_wrdata(os.path.join(folder, "pd.txt"), PD)
     run = load_params(os.path.join(folder, "pd.params"))
-    for key in ("vdig", "ten", "tfloor", "ready_filter", "thandover", "tsleep", "tstop", "twindow"):
+    for key in ("vdig", "clock", "ten", "tfloor", "ready_filter", "thandover", "tsleep", "tstop", "twindow"):
         if key not in run:
             raise MeasureError(f"pd.params gives no {key}")
     t = table["time"]
@@ -467,7 +550,7 @@ def pd(folder):
     if value_at(t, table["en"], run["ten"] - 1e-6) > half or value_at(t, table["en"], run["ten"] + 1e-6) < half:
         raise MeasureError("EN did not rise when pd.params says")
     ready, handover = sequencer_handover(t, table["ready_p"], table["ready_n"], run["tfloor"], half,
-                                         int(run["ready_filter"]))
+                                         int(run["ready_filter"]), run["clock"])
     if abs(handover - run["thandover"]) > 0.1e-6:
         raise MeasureError(f"handover driven at {run['thandover'] * 1e6:.6g} us where the sequencer "
                            f"gives {handover * 1e6:.6g} us")
@@ -485,6 +568,13 @@ def pd(folder):
     if awake < 0.4e-3:
         raise MeasureError(f"the driver draws {awake * 1e3:.3g} mA before EN falls, so it never woke")
 
+    # asleep well before the final window
+    since = asleep_since(t, supply, run["tsleep"])
+    print(f"asleep_ms = {(since - run['tsleep']) * 1e3:.6g}")
+    if since > windows["wake"][0]:
+        raise MeasureError(f"the driver falls asleep {(since - run['tsleep']) * 1e3:.4g} ms after EN, "
+                           f"inside the final window")
+
     # mean and drift of the supply current over each window
     figures, moving = {}, []
     for case, (start, stop) in windows.items():
@@ -497,6 +587,54 @@ def pd(folder):
     if moving:
         raise MeasureError(f"not settled over a final {run['twindow'] * 1e3:.4g} ms: " + ", ".join(moving))
     report("idd_ua", max(figures.values()), 1e6)
+
+
+POP_SIGNAL = ["out", "hpcs", "in", "en", "idd", "iddd"]
+
+
+def pop_signal(folder):
+    """Largest 20 us output step from EN's fall at a tone peak until asleep, in mV."""
+    table = load_wrdata(os.path.join(folder, "pop_signal.txt"), POP_SIGNAL)
+    run = load_params(os.path.join(folder, "pop_signal.params"))
+    for key in ("peak", "vtone", "tready_out", "tsleep", "tstop", "vdig"):
+        if key not in run:
+            raise MeasureError(f"pop_signal.params gives no {key}")
+    if run["tready_out"] > run["tsleep"] - 50e-6:
+        raise MeasureError(f"the unmute fade ends at {run['tready_out'] * 1e3:.4g} ms, too close to EN's fall "
+                           f"at {run['tsleep'] * 1e3:.4g} ms")
+    t = table["time"]
+    half = run["vdig"] / 2
+    out = table["out"] - table["hpcs"]
+    supply = -(table["idd"] + table["iddd"])
+    tsleep = run["tsleep"]
+
+    # The deck stops once the driver is asleep, and never runs past tstop.
+    if t[-1] > run["tstop"] * (1 + 1e-3):
+        raise MeasureError(f"run ended at {t[-1] * 1e3:.4g} ms, past {run['tstop'] * 1e3:.4g} ms")
+
+    # EN falls once, at the peak of the named sign, with the driver awake and inverting
+    if value_at(t, table["en"], tsleep - 1e-6) < half or value_at(t, table["en"], tsleep + 1e-6) > half:
+        raise MeasureError("EN did not fall when pop_signal.params says")
+    level = value_at(t, table["in"] - table["hpcs"], tsleep)
+    if level * run["peak"] < 0.95 * run["vtone"]:
+        raise MeasureError(f"IN is {level * 1e3:.4g} mV from the common as EN falls, not at the "
+                           f"{'positive' if run['peak'] > 0 else 'negative'} peak")
+    held = value_at(t, out, tsleep)
+    awake = value_at(t, supply, tsleep - 1e-6)
+    print(f"in_at_sleep_mv = {level * 1e3:.6g}")
+    print(f"out_at_sleep_mv = {held * 1e3:.6g}")
+    print(f"idd_awake_ma = {awake * 1e3:.6g}")
+    if awake < 0.4e-3:
+        raise MeasureError(f"the driver draws {awake * 1e3:.3g} mA before EN falls, so it is not awake")
+    if abs(held + level) > 0.1 * abs(level):
+        raise MeasureError(f"OUT holds {held * 1e3:.4g} mV against IN at {level * 1e3:.4g} mV, so the "
+                           f"driver does not invert the tone")
+
+    # asleep before the end, then the step over the whole power-down
+    since = asleep_since(t, supply, tsleep)
+    print(f"asleep_ms = {(since - tsleep) * 1e3:.6g}")
+    print(f"idd_end_ua = {abs(supply[-1]) * 1e6:.6g}")
+    report("step_mv", largest_step(t, out, 20e-6, tsleep, t[-1]), 1e3)
 
 
 NOISE_PARTS = ("flicker", "ibd", "ibs", "idid", "ididedge", "igd", "igig", "igs",
@@ -595,6 +733,7 @@ def main(argv):
         "idle": lambda: idle(folder, environment("SIGNOFF_VDD"), environment("SIGNOFF_VDIG")),
         "stress": lambda: stress(folder),
         "pd": lambda: pd(folder),
+        "pop_signal": lambda: pop_signal(folder),
         "noise": lambda: noise(folder),
     }
     try:

@@ -117,6 +117,19 @@ Every step that ran stays under the 10 mV limit. Sample 5 stopped with 'timestep
 
 With EN falling at the tone's peak, OUT sits 0.52 V below the common when the power-down starts. It holds there for 400 µs, then the mute shunt fades the held input in about 250 µs, and OUT is within 15 mV of the common 800 µs after EN fell. That fade moves OUT by 62 mV in 20 µs. Any power-down that returns a held 0.5 V within the plan's 400 µs moves OUT by at least 25 mV in some 20 µs, so this case needs a fade of well over 1 ms shaped in conductance, not only a slower ramp. It stays listed in `signoff/pending`.
 
+## EN low for 50 µs
+
+`make whole-en-low` runs the whole bench at tt with EN low for 50 µs, from 2.979 to 3.029 ms, after the tone. It prints the largest 20 µs step from EN's fall to the end, the second wake's READY and settling from EN's return, and the time ASLEEP takes to rise after EN falls. It ran on commit 3cd3750 (wake cell with its ASLEEP detector, sequencer at 100 kHz, floor amplifiers and output stage extracted), with the bench of that commit, which ran to a fixed 10.53 ms. The bench now stops 300 µs after READY rises again. The run used 1345 CPU seconds.
+
+| Figure | Value |
+|---|---|
+| largest 20 µs step from EN's fall (mV) | 5.09 |
+| READY again, from EN's return (ms) | 1.826 |
+| settling within 5 mV, from EN's return (ms) | 1.826 |
+| ASLEEP after EN falls (ms) | 1.165 |
+
+The power-down carried on through the 50 µs pulse. The shunt faded OUT from −19.9 mV to the common between 3.6 and 3.9 ms, ASLEEP rose at 4.145 ms, the sequencer then woke the driver, and READY rose at 4.855 ms with OUT back at −19.9 mV. No step exceeded the 10 mV limit and nothing stuck, but the settling from EN's return is 1.83 ms, over the 1 ms wake limit, which holds only after a full power-down. At tt the least EN-low time after which the 1 ms wake holds is therefore 1.17 ms, the time ASLEEP takes to rise, with the present fast fade. A slower power-down fade will lengthen it.
+
 ## Input pair stress by state
 
 `signoff sim signoff/pocalm.toml stress --corner C --samples 0 --at state=S` ran the stress bench once for each state at each corner, on the circuits of commit d4d4183. Every run completed and every figure is within the 1.2 V limit. The table gives the largest voltage across any terminal pair of the sg13_lv input pair, the pair and the time.
@@ -128,6 +141,8 @@ With EN falling at the tone's peak, OUT sits 0.52 V below the common when the po
 | 3 | 0.961, fa to tail at 0.124 ms | 1.124, fb to tail at 0.123 ms | 0.854, fa to tail at 0.124 ms |
 
 States 1 and 3 share the VDD ramp and the clocked wake, and their worst point is the same, 3 to 4 µs after EN rises, when the tail reaches 1.36 V (tt) to 1.48 V (slow) while one folding node is still near 0.4 V. After 1 ms, through the tone, the reset at the tone peak, EN low and EN high with CLK stopped, the pair stays within 0.79 V at tt and 0.88 V at slow. In state 2 the worst point at tt and fast is the positive output peak of the 2 Vpp tone, where OUT clips at 1.65 V (tt) and 1.74 V (fast) and fa falls to 0.37 V. At the slow corner it is the end of the negative step overload. IN steps back up by 0.8 V faster than OUT can follow from 1.54 V, so inn rises to 1.2 V, and fb falls to 0.40 V under a 1.48 V tail.
+
+State 4, the power-down after RST_N and EN fall at the tone's first peak, run until asleep, was run once at tt on commit 42c62f4 through the clocked wake at 100 kHz. The pair stayed within 0.951 V, fa to tail at 0.146 ms, in the wake as in state 1, and the driver was asleep 1.109 ms after EN fell. The run used 571 CPU seconds. State 3 ran at tt on commit 2125c5e. It gave the same 0.951 V in the wake, and with EN back high at 1.7 ms and CLK stopped the driver stayed down and was asleep 0.872 ms after EN fell, in 858 CPU seconds. State 1 at 100 kHz and every state at slow and fast have not been run on the new bench.
 
 ## Model bench and model records
 
