@@ -181,6 +181,7 @@ Trials at tt and 85 °C on design netlists gave 5.84 µVrms with 1.5 times the s
 
 ## Planted EN fault hidden by the ASLEEP synchroniser
 Once the sequencer waited for a synchronised ASLEEP, the planted fault that loads the EN synchroniser's second stage with a constant no longer failed the seq bench (`make seq-bench` on a patched copy, model at tt, failures = 0). EN low clears the ASLEEP synchroniser too, so after every EN rise it takes two clocks to pass ASLEEP, and the wake timing and the glitch filter came from it rather than from the EN synchroniser. The fault now makes the off state read the first stage of both synchronisers, which the bench catches.
+
 ## Power-down after a wake stops on a time step at tt
 The pop_signal bench first started from the awake operating point, as the thd bench does, and dropped EN at the tone's peak. At tt it stopped on a time step 0.64 ms after EN fell with second-order Gear ("trouble with node refd") and 0.71 ms after it with backward Euler ("trouble with node hpcs"), with the driver still drawing 1.36 mA. The same deck with a 1 mV tone stopped 0.72 ms after EN fell, so the stop does not come from the tone. The pd bench, run in one pass at the 100 kHz counts with a 2 ms cold wait, stopped the same way at tt 0.58 ms after EN fell, as the supply current fell through 1 mA in the bias release, where the two-pass deck with a 4 ms cold wait had run through in CI. Each of these runs used the bias cell as it was before the wake cell was split out of it. The stops move with changes that the circuit does not see, as in the earlier detector stops above, so they are not yet tied to a circuit fault. The pop_signal bench now wakes the driver with timed sequencer outputs from power-up, as the pd bench does, rather than from the awake operating point. With the wake cell split out of bias and its ASLEEP detector added, the stress bench's state 4, started from the awake operating point with the 1 GΩ node shunt, stopped the same way at tt 0.2 ms after EN fell ("trouble with node hpcs"), and the awake operating point without the shunt was still in gmin stepping after 2 CPU minutes. State 4 therefore repeats the clocked wake of state 1 without the shunt. The woken pop_signal bench ran through at tt.
 
