@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and it was fixed for each finding. A second review of the plan added the cases S1 to S5. The review of the first whole circuit added R12 to R25, and the review of the revised plan R26 to R29. The table gives each failing case, its severity, the fix, and the bench or run that covers it. Benches marked CI run in ``signoff run signoff/pocalm.toml``; the others are make targets whose results are recorded in ``doc/runs.md``.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and the plan was revised for each finding. A second review of the plan added the cases S1 to S5. The review of the first whole circuit added R12 to R25, the review of the revised plan R26 to R29, and the review of the drawn driver and its revised plan R32 to R44 (R30, R31, R37 and R41 concern the distortion at the crossings, the loop's operating points and the floor amplifiers' layout, and are not in this table yet). Each row's fix says whether it is done or still open. The table gives each failing case, its severity, the fix, and the bench or run that covers it. Benches marked CI run in ``signoff run signoff/pocalm.toml``; the others are make targets whose results are recorded in ``doc/runs.md``.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R25
      - The 9.4 ms stress run took 20 CPU minutes a corner and timed out at slow.
      - serious
-     - The stress bench is split by its state parameter into three short runs. Every state completes at every corner, state 2 with a 0.1 µs step limit that keeps ngspice's retries near the solution. With the hand-over step and all three drawn cells extracted, each clocked state takes about 20 CPU minutes, and a clean-clone CI run took 41 minutes on 8 cores, over the 30 that the specification aims at, so the CI time is still open.
+     - The stress bench is split by its state parameter into three short runs. Every state completes at every corner, state 2 with a 0.1 µs step limit that keeps ngspice's retries near the solution. With the hand-over step and all three drawn cells extracted, each clocked state takes about 20 CPU minutes, and a clean-clone CI run took 41 minutes on 8 cores, over the 30 that the specification aims at. The CI time is taken up by R38 and R42.
      - stress bench (CI) at state 1, 2 and 3, and the CI time printed by .ci/run
    * - R26
      - A floor amplifier cannot recover fast from a small tail and keep its gm near 1 µS.
@@ -182,3 +182,59 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - The lv_pair row runs the stress bench at state = 1, 2 and 3, each with at most one clocked wake.
      - stress bench (CI)
+
+   * - R32
+     - With a signal present when EN falls, the power-down pops. The shunt's fade moves OUT by 23 % of the held level in 20 µs, 4.7 mV of the whole bench's 20 mV rest and 62 mV with EN falling at a 20 Hz, 1 Vpp peak, after its gate has slewed for 0.5 to 0.8 ms.
+     - serious
+     - Open. The pop_signal bench wakes the driver, plays the 20 Hz tone and lets EN fall at either peak, and its row (10 mV at both peaks, every corner) is the project's own and listed. A fade servoed on the shunt's replica current was tried in design decks (see the design failures). Its ramp held OUT to 5.5 mV in 20 µs at tt, but its end stepped OUT by 7.1 mV at tt and 11.1 mV at slow, so it is not in the schematic. A new wake waits for ASLEEP.
+     - pop_signal row (CI, listed)
+   * - R33
+     - Stress states 1 and 3 end while the driver still draws 1.35 to 1.45 mA.
+     - serious
+     - Every stress state that powers the driver down runs until the supply has stayed under 1 µA for over 100 µs, checked every 100 µs, and the measurement fails a run that ends awake. The power-down after RST_N at a tone peak is state 4, with its own row, lv_pair_reset.
+     - stress bench (CI), states 1 to 4
+   * - R34
+     - The slow pd run stops 20 ns after EN starts to fall.
+     - serious
+     - The pd bench passes its 2 ms cold wait once and runs at the 100 kHz counts. At the slow corner it still stopped on a time step 20 ns after EN fell before the node shunt below was added to every bench, and it has not been run at slow since, so pd_after_wake_slow stays listed. The pd_current row (fast) is met.
+     - pd bench (CI) at fast, pd_after_wake_slow listed
+   * - R35
+     - Nothing checks that the power-down has ended inside the pop window.
+     - minor
+     - The whole bench runs until asleep (see R33) and fails a run that ends awake. The slow run stopped on a time step in the bias release until every node of the driver's benches was given a 1 TΩ shunt, about 1 pA at 1 V.
+     - whole bench (CI)
+   * - R36
+     - The measurement tests pass with nine wrong measurements.
+     - serious
+     - Known-answer tests for idle, loop, whole, stress, pd and pop_signal. Each of the nine slips, applied to a copy of the measurement script, fails at least one test.
+     - make test
+   * - R38
+     - CI needs 268 CPU minutes, about 42 time points for each CLK edge.
+     - serious
+     - The sequencer runs at 100 kHz and the whole bench stops CLK once READY has risen. The pd bench passes its cold wait once, the idle transient is 60 µs, and the longest benches are listed first. The CI time is printed by .ci/run, and the CPU minutes of each bench are recorded in the runs.
+     - CI time printed by .ci/run
+   * - R39
+     - Documents overstate: pm_buffer marked as extracted, the bias-diode fault's "about twice", R25 calling the CI time open with no pending row, the pop at fast taken from the unmute.
+     - minor
+     - Each corrected. The README's results table is printed by a script that names the view of each row from its bench, and the fault's first lines give the 2.7 to 3.2 times that the idle bench shows.
+     - the README's generated results table
+   * - R40
+     - A saturated shunt faded by a weak-inversion ramp still moves OUT by about 17 mV in 20 µs at −20 °C, at one peak only.
+     - serious
+     - Open with R32. The pop_signal row runs at both peaks, and the servo tried in design decks reads the shunt's current through a replica at each of its possible sources.
+     - pop_signal row at both peaks (CI, listed)
+   * - R42
+     - The CPU budget does not hold with the additions.
+     - serious
+     - State 4 carries the power-down after the reset, the idle transient is shorter, and the longest benches start first. The loop's operating points are not added yet.
+     - CI time printed by .ci/run
+   * - R43
+     - A 16-clock ready filter at 100 kHz puts READY at about 1.01 ms at slow.
+     - serious
+     - Every step is written in time with its count beside it: a 20 µs filter, 160 µs hand-over, 50 µs clamp release and READY 300 µs after unmute.
+     - whole bench wake_settle (CI) at every corner
+   * - R44
+     - EN low for 50 µs and high again waits for ASLEEP, so OUT settles 3 to 5.6 ms after enable.
+     - serious
+     - A new wake starts only while ASLEEP is high. With EN low for 50 µs at tt the driver powers down, waits for ASLEEP and wakes again, with no step over 10 mV and nothing stuck, and READY rises 1.83 ms after EN returns. The 1 ms wake holds after EN has been low for at least the power-down time, 1.17 ms at tt.
+     - make whole-en-low, the seq bench's EN-low cases (CI)

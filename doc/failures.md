@@ -126,7 +126,7 @@ ngspice reads every .option line before it evaluates .if, so the fixture's 1 GΩ
 With the hand-over built, the whole bench at the slow corner stopped 1.22 ms after EN fell with 'timestep too small', as the holds-full detector switched on the falling hold ramp (whole bench, slow, nodes saved). A 20 fF load on the detector's nodes moved the stop to 1.36 ms, and a 2 pF pad capacitance on HPCS did not move it. With HPCS sensed through 1 Ω instead of 100 Ω the run completed, with a 5.7 mV wake step, a 4.3 mV power-down step and 0.009 µA from VDD 1.5 ms after EN fell. A sense line to a jack contact has about 1 Ω, so the benches now use that, and the 100 Ω value is not kept as a case because it failed only in the solver. The same stops at HPCS were seen in the slow stress run at state 2, which completes with 1 fF on every node.
 
 ## Drawn floor amplifiers too slow for the clocked benches
-With floor_p and floor_n taken from their extraction in the driver's configuration, the whole bench at slow and the stress bench at states 1 and 3 used over 35 CPU minutes each and were still running, where the same benches with the schematic floor amplifiers took about 15. The short benches (floor_loop, idle, thd) ran on the extraction with margins 2 to 4° lower and the same standing current. The driver's configuration now takes the floor amplifiers from their schematics, and the case is listed as pending.
+With floor_p and floor_n taken from their extraction in the driver's configuration, the whole bench at slow and the stress bench at states 1 and 3 used over 35 CPU minutes each and were still running, where the same benches with the schematic floor amplifiers took about 15. The short benches (floor_loop, idle, thd) ran on the extraction with margins 2 to 4° lower and the same standing current. The driver's configuration then took the floor amplifiers from their schematics. It has since taken them from their extraction again, as in the CI run of commit f31d64b and every run after it.
 
 ## Extracted floor_p oscillating at its ready threshold
 The slowness above was a real oscillation. In a wake deck at the slow corner (sequencer outputs as PWL sources, extracted floor amplifiers), floor_p's ready comparator and its amplifier oscillated at about 6 MHz from 220 µs on, as the floor ramp crossed the ready threshold: READY_P swung between the rails, the compare node vs between 0.73 and 1.27 V and gp by 60 mV peak to peak. Each cycle cost the solver dozens of steps. The comparator's output c ran in the channel beside fr (27 fF), the node that sets the cascode gate vfg of the compare node, so c fed back positively onto its own input. The comparator mirror ql sat beside the amplifier's output o (23 fF) and mirror na (15 fF). Deleting the extracted coupling capacitors of floor_p alone, or only those of the comparator nets, restored the schematic's run time (design deck, slow, 400 µs: 74 to 78 s against over 270 s for 250 µs). The channel now puts a VSS shield track on each side of every comparator and logic net, which leaves no coupling over 4.5 fF between them and the amplifier's nodes, and the extracted floor amplifiers run the whole wake and power-down at the slow corner with as many time points as their schematics and no oscillation.
@@ -188,3 +188,21 @@ The pop_signal bench first started from the awake operating point, as the thd be
 At the slow corner, on commit 3cd3750 (wake cell with its ASLEEP detector), the one-pass pd bench stopped on a time step 20 ns after EN started to fall ("trouble with node xdut.nb"), the stop that the two-pass deck with a 4 ms cold wait had met, so a 2 ms cold wait passed once does not remove it. With a 1 µs step limit the run passed EN's fall and stopped 0.71 ms later ("trouble with node hpcs"), in the power-down, as the tt runs did. The woken pop_signal bench at slow stopped 0.92 ms after EN fell ("trouble with node hpcs"), after the mute shunt's fade had moved OUT by 52.3 mV in 20 µs, with the supply still at 1.29 mA.
 
 The whole bench at the slow corner, with the sequencer at 100 kHz and the wake cell, woke the driver (READY 0.765 ms after EN) and stopped on a time step 1.36 ms after EN fell, as the supply fell through 0.9 mA in the bias release. The bench of commit f31d64b ran through this part at slow with the bias cell before the split and a 1 MHz clock.
+
+## Power-down fade of the mute shunt moved OUT by 61 mV (open)
+With EN falling at the peak of a 20 Hz, 1 Vpp tone, the shunt's gate is discharged by 25 nA from VDD. It slews for about 0.6 ms before the shunt conducts, and then the shunt, saturated with its source on vcb, grows its current with a time constant of about 13 µs. A design deck of the driver at tt (sequencer outputs from sources, EN at the positive peak) read 61.2 mV in 20 µs, and the pop_signal bench reads 61.2 and 83.0 mV at the two peaks.
+
+A slow gate ramp cannot serve both signs. At one peak the shunt's source is vcb and its current grows exponentially, so the gate must slew at under about 30 mV/ms. At the other peak its source is mid and it follows the gate, so the gate must cover the whole 0.26 V at under about 0.12 V/ms. Together they take far longer than the 2 to 5 ms power-down.
+
+A fade servoed on the shunt's current was therefore tried in design decks. Two 1:20 replicas of the shunt share its gate and bulk, one with its source on vcb and one on mid, so the one that shares the shunt's source carries the shunt's current over 20 at either peak. Their sum is held to a reference current that grows at about 1.5 µA/ms, and a 0.1 µA pull-down first brings the gate from VDD to the shunt's threshold. These faults were met on the way:
+- A 0.5 µA fast pull-down overshot the catch and moved OUT by 8 to 11 mV, so it was cut to 0.1 µA and the reference waits for the catch.
+- The servo's pull-up and pull-down did not balance exactly, which stalled the fast phase for about 0.6 ms at tt. Both now engage only at the catch.
+- At the slow corner the replicas' diode rose to 0.8 V and turned off the switch above it, so the servo lost the shunt (54 mV in 20 µs). The diode and the switch were widened.
+- The done detector chattered at its threshold, so it now holds itself until the next wake.
+- A servo on the difference of the two replicas faded linearly at tt but collapsed near the end at the positive peak (57 mV in 20 µs), where it subtracts two nearly equal saturated currents, so the sum was kept.
+- A 25 nA hold on the gate, added for the wake, stayed on after the servo and pulled the gate down at 2 V/ms (31 mV in 20 µs). It must be gated by the wake request.
+
+The ramp then held OUT to 5.3 to 5.5 mV in any 20 µs at tt at both peaks, but the edge that ends the servo stepped OUT by 7.1 mV at tt and 11.1 mV at slow, and the slow deck stopped on a time step about 4.9 ms after EN fell. Handing the replicas over to vcb on a 0.1 ms ramp read 7.2 mV at tt and 12.9 mV at slow, and cutting the pull-up and the pull-down on separate edges dropped the gate by 30 mV in 0.2 µs, because each carries 2 µA into 13 pF. The end of the fade needs both currents to fade together, for example from one bias that is ramped down. The servo is not in the schematic, and the pop_signal row stays listed.
+
+## Asleep detector rising while the supply current falls
+In a design deck at tt, asleep_d rose about 1 µs after the bias was released, while the supply current was still falling through 13 µA. Delaying it by two long PMOS devices charging 2.4 pF put it about 24 µs after the release, with the supply under 1 µA within 5 µs of the release, but the Schmitt trigger then drew up to 59 µA as its slow input crossed its window, and 14.8 µA with its stacks lengthened to 10 µm. That delayed detector was tried with the servo fade above and is not in the schematic. The detector in the schematic rises about 1 µs after the release, and the sequencer only uses it to start a new wake.

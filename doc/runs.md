@@ -18,7 +18,7 @@ At the cold crossing the input NMOS of level_up carries 58 µA against 5.96 µA 
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once at the six crossings that the specification's ranges allow. The crossings are written as corners of a configuration of their own, `build/crossings/crossings.toml`, which includes `signoff/pocalm.toml`, so that the loop, floor_loop, buffer_loop and idle benches run through `signoff sim` on the same netlists as in CI: the output stage from its extraction, every other cell as a schematic with estimated wire loads. The shifters bench is not a signoff bench, so it runs in ngspice with the same case header as `make shifter-crossings`. The idle bench runs once on the nominal circuit, without mismatch. Every log is kept under `build/crossings/`. The target prints every figure and fails at the end if a run fails, a figure is missing, a shifter does not flip or signoff reports a missed row. It marks a floor loop gain under the 40 dB design target but does not fail on it.
+`make crossings` runs each block's shortest bench once at the six crossings that the specification's ranges allow. The crossings are written as corners of a configuration of their own, `build/crossings/crossings.toml`, which includes `signoff/pocalm.toml`, so that the loop, floor_loop, buffer_loop and idle benches run through `signoff sim` on the same netlists as in CI. When the record below was made, CI took the output stage from its extraction and every other cell as a schematic with estimated wire loads. The target now takes all three drawn cells from their extraction, and it has not been rerun since. The shifters bench is not a signoff bench, so it runs in ngspice with the same case header as `make shifter-crossings`. The idle bench runs once on the nominal circuit, without mismatch. Every log is kept under `build/crossings/`. The target prints every figure and fails at the end if a run fails, a figure is missing, a shifter does not flip or signoff reports a missed row. It marks a floor loop gain under the 40 dB design target but does not fail on it.
 
 | Case | Transistors | Temperature | VDD | VDDD | Passives (rppd, cap_cmim) |
 |---|---|---|---|---|---|
