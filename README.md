@@ -9,15 +9,16 @@ Pocalm is a 16 Ω headphone driver hard macro in IHP SG13G2 for the audio path o
       +----||----+---/\/\/-----------------------------+
       |          |                                     |
 IN --/\/\/--+--/\/\/--+--> stage1 --x1--> stage2 ==gp==> MP --+--> OUT -- 16R || 100p -- common
-     10k    |   10k   |   (lv PMOS  |  ^  (two legs) ==gn==> MN --+                           |
-        mute shunt    |    pair)    |  soft clamp   ^  ^     MPS, MNS sense copies 1:25       |
+     10k    |   10k   |   (lv PMOS  |  ^  (two legs) ==gn==> MN --+                         |
+        mute shunt    |    pair)    |  soft clamp   ^  ^     MPS, MNS sense copies 1:25     |
          to vcb       |             |               |  +-- floor_p <- MPS current           |
 HPCS --> cm_buffer --vcb------------+               +----- floor_n <- MNS current           |
-IREF --> bias: mirrors, floor ramps, clamp and mute ramps, power-down order                 |
+IREF --> bias: mirrors and floor references                                                 |
+wake: floor ramps, holds, clamp, mute shunt and its fades, power-down order, asleep detector|
 EN, CLK, RST_N --> sequencer (VDDD) --> level_up --> bias_en, floor_en, handover, unclamp,  |
-                                                      unmute                                 |
-EN --> level_up --> wake, straight to the bias ramps                                        |
-                    READY <-- sequencer <-- level_down <-- ready_p, ready_n                 |
+                                                      unmute                                |
+EN --> level_up --> straight to the wake cell's ramps                                       |
+                    READY <-- sequencer <-- level_down <-- ready_p, ready_n, asleep         |
 HPCS senses the common at the jack ---------------------------------------------------------+
 ```
 
@@ -99,12 +100,26 @@ The full sign-off, as CI runs it, is `signoff run` on each configuration in `sig
 | HPCS | input | analog | Kelvin sense of the headset common at the jack, no DC current |
 | IREF | input | analog | 10 µA reference current sunk by the bench, released in power-down |
 | EN | input | VDDD logic | high wakes the driver, low puts it to sleep |
-| CLK | input | VDDD logic | sequencer clock, 1 MHz |
+| CLK | input | VDDD logic | sequencer clock, 100 kHz |
 | RST_N | input | VDDD logic | asynchronous sequencer reset, active low |
 | READY | output | VDDD logic | high once the driver is unmuted |
 
 ## Wake and power-down
 
-EN high starts the bias through the sequencer after a two-flop synchroniser. Until floor_en, 20 clocks later, both output gates are parked off. At floor_en the parks release onto bounded holds of about 6.5 µA a gate, both floor references ramp up together over about 150 µs, and the floor amplifiers pull the gates against the holds, so MP and MN rise to their floor while the output stays at the common. Meanwhile a 6 kΩ clamp branch keeps x1 near stage2's balance point. Once both floor loops report 80 % of the floor for 16 clocks, the sequencer raises handover. The holds then fade over about 130 µs, so the main loop takes the gates proportionally, and the 6 kΩ branch fades at the end of that step. 160 clocks after handover, unclamp opens the 90 kΩ x1 clamp over about 50 µs, and 50 clocks later unmute starts the mute shunt's fade, which takes about 250 µs. READY rises 400 clocks after unmute, once the fade has ended at every corner.
+EN high starts the bias through the sequencer after a two-flop synchroniser, once ASLEEP from the analog core says that any earlier power-down has ended. The sequencer runs at 100 kHz, and its steps are:
 
-EN low reaches the bias ramps directly through its own level shifter, a lost VDDD reads as EN low, and RST_N low clears the sequencer, which drops bias_en. Either way the power-down mirrors the wake: the shunt fades back on, the clamp closes, the holds ramp back on with the 6 kΩ branch, the floor references ramp down, and the bias is released once the floor ramp is below its threshold. EN low clears the sequencer asynchronously, so a stopped clock can neither keep the driver awake nor restart it unsequenced.
+| Step | Count at 100 kHz | Time | What happens |
+|---|---|---|---|
+| bias | 2 to 3 clocks after EN | 20 to 30 µs | bias_en starts the bias, the common buffer and the stages, with both output gates parked off |
+| floor | 2 clocks | 20 µs | floor_en releases the parks onto bounded holds and ramps both floor references over about 150 µs, so MP and MN rise to their floor while OUT stays at the common |
+| hand-over | both loops at 80 % of their floor for 2 clocks | 20 µs | the holds fade over about 130 µs with the clamp at low gain, so the main loop takes the gates proportionally |
+| unclamp | 16 clocks | 160 µs | the 90 kΩ x1 clamp opens over about 50 µs |
+| unmute | 5 clocks | 50 µs | the mute shunt fades out over about 250 µs |
+| READY | 30 clocks | 300 µs | READY rises after the fade has ended at every corner |
+| timeout | 200 clocks from floor_en | 2 ms | no ready flags: the driver stays muted and READY low |
+
+The host may stop CLK once READY is high, and the benches do.
+
+EN low reaches the analog ramps directly through its own level shifter, a lost VDDD reads as EN low, and RST_N low clears the sequencer, which drops bias_en. Either way the power-down mirrors the wake: the shunt fades back on, the clamp closes, the holds ramp back on, the floor references ramp down, and the bias is released once the floor ramp is under its threshold. The asleep detector in the wake cell then raises ASLEEP, returned through a level shifter to the sequencer. EN low clears the sequencer asynchronously, so a stopped clock can neither keep the driver awake nor restart it unsequenced.
+
+A new wake starts only while ASLEEP is high. The 1 ms wake therefore runs from EN after a full power-down, and EN must stay low for at least the power-down time before it rises again: 1.17 ms at tt (`make whole-en-low`, commit 3cd3750). With EN low for only 50 µs, the driver powers down, waits for ASLEEP and wakes again, with no step over 10 mV, and READY rises 1.83 ms after EN returns. Bring IN back to the common before you lower EN, because the power-down fade of a held signal is still open (pop_signal in `signoff/pending`).
