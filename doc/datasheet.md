@@ -14,7 +14,7 @@ Pocalm is a hard macro in IHP SG13G2 that drives a 16 Ω headphone, with up to 1
 | HPCS | input | analog | Kelvin sense of the headset common at the jack, carries no DC current |
 | IREF | input | analog | 10 µA reference current that your bench mirror sinks to VSS, released in power-down |
 | EN | input | VDDD logic | high wakes the driver, low puts it to sleep |
-| CLK | input | VDDD logic | sequencer clock, 1 MHz |
+| CLK | input | VDDD logic | sequencer clock, 100 kHz |
 | RST_N | input | VDDD logic | asynchronous sequencer reset, active low |
 | READY | output | VDDD logic | high once the driver is awake and unmuted |
 
@@ -27,7 +27,7 @@ Pocalm is a hard macro in IHP SG13G2 that drives a 16 Ω headphone, with up to 1
 | Temperature | −20 | 27 | 85 | °C |
 | Headset common at HPCS | | 0.9 | | V |
 | IREF, sunk from the pin | | 10 | | µA |
-| CLK frequency | | 1 | | MHz |
+| CLK frequency | | 100 | | kHz |
 | Load, returned to the headset common | | 16 Ω ∥ 100 pF | | |
 | Signal at OUT for the THD row | | 1 | 1.4 | Vpp |
 
@@ -130,6 +130,36 @@ Note these limits when you plan the sequence of the rest of your chip:
 - Bring IN back to the common before you lower EN. With EN falling at the peak of a 20 Hz, 1 Vpp tone, OUT moved by 62 mV in 20 µs (`make pop-en-fall-20hz`), against the 10 mV limit, because the mute shunt fades the held input in about 250 µs.
 - The sequencer does not wait for a power-down to end before it starts a new wake. Keep EN low until the power-down has ended (1.16 ms at tt, and about 1 ms at slow as `signoff/pending` gives it). The stress bench raises EN again 0.55 ms after it fell and holds the sg13_lv pair within 1.2 V there, but no bench judges the output of such a wake for pops or settling.
 - At slow (1.7 V), OUT clips at 1.544 V with a 1.4 Vpp tone. The specification asks for 1.4 Vpp at tt only.
+
+## Real-number model
+
+`model/pocalm_model.sv` is a real-number SystemVerilog model of the driver for your chip-level simulations. It runs in Icarus Verilog (`iverilog -g2012 -I model`) and takes the sequencer's outputs and the input voltage, so you can run `rtl/sequencer.sv` around it as the sequencer's testbench does.
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| wake | input | logic | EN as the analog ramps see it |
+| bias_en, floor_en, handover, unclamp, unmute | input | logic | the sequencer's outputs |
+| vin | input | real | IN referred to the headset common, in volts |
+| ready_p, ready_n | output | logic | the floor loops' ready flags |
+| asleep | output | logic | high once a power-down has ended |
+| vout | output | real | OUT referred to the headset common, in volts |
+| idd | output | real | VDD supply current, in amperes |
+
+The core is the four-state nested-Miller model (x1, the node between Cm1 and its nulling resistor, the gates and OUT) inside the inverter, with stage1's inverting input as a fifth node, the 16 Ω ∥ 100 pF load and a seventh-order fit of the output stage's transconductance against its gate voltage. The state equations are written out at the top of the file and stepped by the trapezoidal rule. The committed parameters in `model/pocalm_model_params.svh` are those of the typical corner. The model bench (`signoff sim signoff/pocalm.toml model --corner CORNER`) measures gm, gds and node capacitance of each stage from DC operating points at its ports, with the drawn cells from their extraction, writes that corner's parameters, and compares the model's open-loop unity-gain frequency with the transistors':
+
+| Corner | Model UGF (MHz) | Transistor UGF (MHz) | Error (%) | Limit (%) |
+|---|---|---|---|---|
+| tt | 6.28 | 6.84 | 8.2 | 20 |
+| slow | 8.12 | 8.51 | 4.6 | 20 |
+| fast | 4.59 | 5.37 | 14.6 | 20 |
+
+These figures come from `make model-records` on commit ed9eb53. The model leaves out the two floor loops, so its open-loop phase margin (85° to 90°) is far higher than the transistors' (27° to 45°), whose open loop has a bump near 2 MHz from the floor_n loop, and its distortion comes from the output stage alone. The wake states follow the sequencer at the nominal ramp times (floor 150 µs, hold fade 130 µs, clamp 50 µs, unmute fade 250 µs). The power-down follows the planned timing, a 2 ms fade moving OUT evenly and ASLEEP 3 ms after EN falls, which is slower than the present transistor driver (a 250 µs fade and ASLEEP about 1.2 ms after EN falls).
+
+### THD against amplitude, from the model
+
+![THD of the model against amplitude at 1093.75 Hz](model_thd_amplitude.png)
+
+The model's THD at 1093.75 Hz falls from −131 dB at 0.1 Vpp to −118 dB at 1 Vpp and rises to −103 dB at 1.4 Vpp, where the gate reaches the end of the fitted range (`make model-thd`, parameters of the tt model bench). Against frequency at 1 Vpp it rises from −164 dB at 20 Hz to −67.5 dB at 20 kHz, as the loop gain falls. The transistors read −72.6 dB at 1 Vpp, because their distortion comes from the hand-over of the skew current between the floor amplifiers at each zero crossing, which the model does not hold. Use the model for timing, gain and the output swing, and the transistor benches for distortion.
 
 ## Layout
 
