@@ -148,13 +148,13 @@ State 4, the power-down after RST_N and EN fall at the tone's first peak, run un
 
 The model, `model/pocalm_model.sv`, is the four-state nested-Miller model of "Design of Three-Stage Class-AB 16 Ω Headphone Drivers" (S. Dey, IIT Madras, 2009), chapter 4, with the inverter's resistors, Cf and the 16 Ω ∥ 100 pF load around it. The model bench (`signoff sim signoff/pocalm.toml model --corner C`) takes its parameters from the awake driver at that corner. It cuts the core at the pins of stage1, stage2, the output stage and the compensation, steps a source at each pin by ±1 mV for gm and gds, reads each pin's admittance at 1 MHz for its capacitance, sweeps both gates together into 16 Ω for the output nonlinearity (a seventh-order fit where OUT stays within 0.7 V), and reads the feedback cell on its own. The floor amplifiers are not in the model. Their loops take about 10 dB of the transistors' open-loop gain at audio frequencies, and at 1 MHz floor_n presents about −j0.24 mS at gn, which the model leaves out.
 
-The open loop of both is the gain from stage1's differential input (its two pins) to OUT, inside the closed inverter with 16 Ω ∥ 100 pF. The transistors' comes from an AC analysis and the model's from 1 mV sine injections at 17 frequencies from 10 kHz to 32 MHz, read by correlation over whole periods in Icarus. The unity-gain frequency is the last downward crossing of 0 dB, and the margin is 180° plus the phase unwrapped from its low-frequency value. `ugf_err_pct` is the absolute difference of the two unity-gain frequencies as a share of the transistors'. The runs below were made by `make model-bench-corners` on commit f96b3a7, with the output stage and both floor amplifiers from their extraction and every other cell from its schematic. Each took 65 s (tt), 97 s (slow) and 72 s (fast) on one thread.
+The open loop of both is the gain from stage1's differential input (its two pins) to OUT, inside the closed inverter with 16 Ω ∥ 100 pF. The transistors' comes from an AC analysis and the model's from 1 mV sine injections at 17 frequencies from 10 kHz to 32 MHz, read by correlation over whole periods in Icarus. The unity-gain frequency is the last downward crossing of 0 dB, and the margin is 180° plus the phase unwrapped from its low-frequency value. `ugf_err_pct` is the absolute difference of the two unity-gain frequencies as a share of the transistors'. The runs below were made by `make model-records` on commit ed9eb53 (model sources of commit ac00bb1), with the output stage and both floor amplifiers from their extraction and every other cell from its schematic. An earlier record on commit f96b3a7, before the stage1 pair was widened, gave 9.30, 4.70 and 16.35 %.
 
 | Corner | ugf_model (MHz) | ugf_transistor (MHz) | ugf_err_pct | pm_model (°) | pm_transistor (°) | model_ugf row |
 |---|---|---|---|---|---|---|
-| tt | 5.836 | 6.434 | 9.30 | 88.7 | 43.9 | met |
-| slow | 7.502 | 7.872 | 4.70 | 85.9 | 37.6 | met |
-| fast | 4.291 | 5.130 | 16.35 | 91.1 | 51.5 | met |
+| tt | 6.278 | 6.837 | 8.19 | 87.6 | 35.5 | met |
+| slow | 8.122 | 8.514 | 4.61 | 84.5 | 27.3 | met |
+| fast | 4.587 | 5.374 | 14.64 | 90.2 | 44.6 | met |
 
 The margins do not agree. The transistors' open loop dips to about 0 dB near 1.8 MHz and rises to +10 dB near 2.5 MHz before its last crossing, which fits a resonance of the floor_n loop's output with the gate node, and the model has no such term. The margin here is that of the amplifier's open loop, not of the inverter's loop gain, which the loop bench measures.
 
@@ -162,28 +162,28 @@ The planted fault `tests/faults/long_stage1_cascodes.patch` draws stage1's foldi
 
 ### Distortion
 
-`make model-thd` runs the model bench at tt, then plays each tone through the model with those parameters on a step that divides the period into a whole multiple of 8192 samples (at most 20 ns). THD is the residual after the mean and the fundamental over one whole period, summed about the previous period's fundamental, so it holds every harmonic that the step resolves. The figure to 24 kHz sums the harmonics of the 8192 samples. The amplitude sweep is also written to `build/model_thd_amplitude.csv` (vpp, thd_db). These records ran on commit 38dbf63 with the parameters of the tt run above. Every case completed. A first run on commit f96b3a7 took the residual from one period's plain sum of squares, which rounds near −140 dB, and failed at 50 and 200 Hz for that reason, so the residual is now summed about the previous period's fundamental.
+`make model-thd` runs the model bench at tt, then plays each tone through the model with those parameters on a step that divides the period into a whole multiple of 8192 samples (at most 20 ns). THD is the residual after the mean and the fundamental over one whole period, summed about the previous period's fundamental, so it holds every harmonic that the step resolves. The figure to 24 kHz sums the harmonics of the 8192 samples. The amplitude sweep is also written to `build/model_thd_amplitude.csv` (vpp, thd_db). These records ran on commit ed9eb53 with the parameters of the tt run above (model sources of commit ac00bb1). Every case completed. A first run on commit f96b3a7 took the residual from one period's plain sum of squares, which rounds near −140 dB, and failed at 50 and 200 Hz for that reason, so the residual is now summed about the previous period's fundamental.
 
 | Vpp at 1093.75 Hz | 0.1 | 0.2 | 0.4 | 0.6 | 0.8 | 1.0 | 1.2 | 1.3 | 1.4 |
 |---|---|---|---|---|---|---|---|---|---|
-| THD (dB) | −130.6 | −125.2 | −121.4 | −119.6 | −118.3 | −117.4 | −116.6 | −116.1 | −103.8 |
-| THD to 24 kHz (dB) | −130.6 | −125.2 | −121.5 | −119.8 | −118.9 | −118.4 | −118.1 | −117.8 | −117.0 |
+| THD (dB) | −131.2 | −125.8 | −122.0 | −120.2 | −118.9 | −118.0 | −117.2 | −116.7 | −103.1 |
+| THD to 24 kHz (dB) | −131.2 | −125.8 | −122.1 | −120.4 | −119.5 | −119.0 | −118.7 | −118.4 | −117.6 |
 
 | Frequency at 1 Vpp (Hz) | 20 | 50 | 100 | 200 | 500 | 1000 | 2000 | 5000 | 10000 | 20000 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| THD (dB) | −163.7 | −159.7 | −153.7 | −145.1 | −130.7 | −118.9 | −106.9 | −91.1 | −79.3 | −67.7 |
-| THD to 24 kHz (dB) | −163.7 | −159.7 | −153.7 | −145.1 | −130.7 | −119.7 | −110.3 | −103.9 | −113.5 | no harmonic |
+| THD (dB) | −164.4 | −160.4 | −154.4 | −145.7 | −131.3 | −119.5 | −107.5 | −91.6 | −79.5 | −67.5 |
+| THD to 24 kHz (dB) | −164.4 | −160.4 | −154.4 | −145.7 | −131.3 | −120.3 | −110.9 | −104.5 | −114.2 | no harmonic |
 
-These figures are the model's and far below the transistors' −72.4 dB at 1 Vpp (thd bench), because the transistors' distortion comes from the floor amplifiers handing the skew current over at each zero crossing, and the model has no floor loops. The model's own distortion comes from the fitted output stage, whose incremental gm dips about 3 % just below rest and rises by 17 % and 56 % 0.1 V to either side, and the loop suppresses it by its gain at each harmonic. At 1.4 Vpp the gate reaches the end of the fitted range. The 10 kHz figure does not move when the step falls from 12.2 to 3.05 ns.
+These figures are the model's and far below the transistors' −72.6 dB at 1 Vpp (thd bench), because the transistors' distortion comes from the floor amplifiers handing the skew current over at each zero crossing, and the model has no floor loops. The model's own distortion comes from the fitted output stage, whose incremental gm dips about 3 % just below rest and rises by 17 % and 56 % 0.1 V to either side, and the loop suppresses it by its gain at each harmonic. At 1.4 Vpp the gate reaches the end of the fitted range. The 10 kHz figure does not move when the step falls from 12.2 to 3.05 ns.
 
 ### Wake and power-down
 
-`make model-wake` runs `rtl/sequencer.sv` around the model in Icarus at each corner, with that corner's parameters from `make model-bench-corners` above, on commit 38dbf63. CLK is 1 MHz, IN rests 20 mV above the common, EN rises at 20 µs and falls at 1.52 ms, and the run ends at 3.52 ms. The step is the largest max − min of vout over any 20 µs window on the model's 2 ns points, and the settling time runs from EN until vout stays within 5 mV of its mean over the last 50 µs before EN falls, and no earlier than READY.
+`make model-wake` runs `rtl/sequencer.sv` around the model in Icarus at each corner, with that corner's parameters from the model bench above, on commit ed9eb53 (model sources of commit ac00bb1). CLK is 100 kHz, IN rests 20 mV above the common, and EN rises, falls after the wake and the run continues until the model is asleep. The step is the largest max − min of vout over any 20 µs window on the model's points, and the settling time runs from EN until vout stays within 5 mV of its mean over the last 50 µs before EN falls, and no earlier than READY.
 
 | Corner | Wake step (mV) | Power-down step (mV) | READY from EN (ms) | Settling from EN (ms) | Supply current at the end (µA) |
 |---|---|---|---|---|---|
-| tt | 7.11 | 7.09 | 0.771 | 0.771 | 0 |
-| slow | 7.15 | 7.14 | 0.771 | 0.771 | 0 |
-| fast | 7.07 | 7.06 | 0.771 | 0.771 | 0 |
+| tt | 7.11 | 0.20 | 0.715 | 0.715 | 0 |
+| slow | 7.15 | 0.30 | 0.715 | 0.715 | 0 |
+| fast | 7.07 | 0.20 | 0.715 | 0.715 | 0 |
 
-The model's ramps are the design's nominal times at every corner (floor 150 µs, hold fade 130 µs, clamp 50 µs, mute fade 250 µs in both directions) and are not measured from the core, so the wake timing is the same at every corner. The step in both directions is the unmute or re-mute of the 20 mV rest through a shunt whose conductance is exponential in its gate ramp. The transistors' whole bench gives 5.09 mV at tt.
+The model's ramps are the design's nominal times at every corner (floor 150 µs, hold fade 130 µs, clamp 50 µs, unmute fade 250 µs), and its power-down follows the planned timing (a 2 ms fade that moves OUT evenly, ASLEEP 3 ms after EN falls). They are not measured from the core, so the timing is the same at every corner. The wake step is the unmute of the 20 mV rest through a shunt whose conductance is exponential in its gate ramp. The transistors' whole bench gives 5.09 mV at tt, and their power-down still uses a fade of about 250 µs.
