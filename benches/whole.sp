@@ -13,6 +13,10 @@
 .param tlow=0 tagain=300u
 .param twake={tsleep + tlow} tstop={tlow > 0 ? twake + tpd + 1.5m : tsleep + tpd}
 .param tclk={tlow > 0 ? tstop : ttone}
+
+* Every node gets 1 Tohm to ground, about 1 pA at 1 V and far under the junction
+* leakage. Without it the slow run stopped on a time step in the bias release.
+.option rshunt=1e12
 .csparam ten={ten}
 .csparam ttone={ttone}
 .csparam tsleep={tsleep}
