@@ -206,3 +206,6 @@ The ramp then held OUT to 5.3 to 5.5 mV in any 20 µs at tt at both peaks, but t
 
 ## Asleep detector rising while the supply current falls
 In a design deck at tt, asleep_d rose about 1 µs after the bias was released, while the supply current was still falling through 13 µA. Delaying it by two long PMOS devices charging 2.4 pF put it about 24 µs after the release, with the supply under 1 µA within 5 µs of the release, but the Schmitt trigger then drew up to 59 µA as its slow input crossed its window, and 14.8 µA with its stacks lengthened to 10 µm. That delayed detector was tried with the servo fade above and is not in the schematic. The detector in the schematic rises about 1 µs after the release, and the sequencer only uses it to start a new wake.
+
+## Slow whole run stopped in the bias release after the wake cell was split out
+With the wake cell, its asleep detector and the 100 kHz sequencer, the whole bench at slow stopped on a time step 1.09 ms after EN fell, in the bias release, both with its check for asleep every 100 µs and with one plain transient to a fixed end. A 1 TΩ shunt on every node, about 1 pA at 1 V, let it run through to asleep (1.37 ms after EN fell) with the same wake figures. Set for every bench of the driver's configuration, the same shunt kept the awake operating point of stress state 2 from converging at tt, where the stress deck's own node shunt did not take effect, so the shunt is now set in the whole bench alone. It also raised the pd bench's power-down current at fast from 0.0378 to 0.0436 µA, which is a further reason to keep it out of that bench.
