@@ -261,18 +261,26 @@ def event_times(table, params, vdig):
               "unclamp": measure.first_crossing(t, table["unclamp"], half, ten),
               "ready": measure.first_crossing(t, table["ready"], half, ten),
               "en_fall": measure.first_crossing(t, table["en"], half, ten, rising=False),
-              "asleep": measure.first_crossing(t, supply, ASLEEP_A, tsleep, rising=False)}
+              "asleep": stays_under(t, supply, ASLEEP_A, tsleep)}
     missing = [name for name, when in events.items() if when is None]
     if missing:
         raise MeasureError("no edge for " + ", ".join(missing))
     if abs(events["en_rise"] - ten) > 1e-6 or abs(events["en_fall"] - tsleep) > 1e-6:
         raise MeasureError("EN does not switch when whole.params says")
-
-    # asleep only if the current stays under the threshold to the end
-    after = t >= events["asleep"] + 1e-9
-    if np.any(supply[after] > ASLEEP_A):
-        raise MeasureError("the supply current rises again after it fell under 1 uA")
     return events
+
+
+def stays_under(time, current, threshold, start):
+    """The time after start from which the current stays under the threshold to the end,
+    so that a short spike after a first fall counts. None if it ends above."""
+    late = np.where(time >= start)[0]
+    over = late[current[late] > threshold]
+    if len(over) == 0:
+        return None
+    last = over[-1]
+    if last == len(time) - 1:
+        return None
+    return float(time[last + 1])
 
 
 def plot_whole(folder, output, label):

@@ -173,6 +173,15 @@ def test_event_times_known_answer():
     assert events["asleep"] == pytest.approx(3.4e-3, abs=0.2e-6)
 
 
+def test_event_times_spike_after_the_fall():
+    print("wake: a 20 uA spike after the first fall moves asleep to its end")
+    table = whole_table()
+    t = table["time"]
+    table["idd"] = np.where((t >= 3.5e-3) & (t < 3.52e-3), -20e-6, table["idd"])
+    events = plots.event_times(table, {"ten": 30e-6, "tsleep": 3e-3}, 1.2)
+    assert events["asleep"] == pytest.approx(3.52e-3, abs=0.2e-6)
+
+
 def test_event_times_wrong_edge():
     print("wake: EN falling where whole.params says it rises")
     with pytest.raises(MeasureError):
