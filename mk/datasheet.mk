@@ -1,6 +1,7 @@
 # Datasheet runs, table and plots
 
 DATASHEET_RUNS := build/datasheet/runs
+CI_VALUES := doc/ci_a66baab_values.csv
 DATASHEET_BENCHES := loop floor_loop buffer_loop idle thd
 DATASHEET_PLOTS := doc/thd_spectrum.png doc/loop_gain.png doc/noise_density.png doc/wake_waveform.png doc/model_thd_amplitude.png
 
@@ -15,13 +16,11 @@ datasheet-runs: all
 	scripts/noise_density.sh $(DATASHEET_RUNS)/noise-tt-temp_85-extracted
 	scripts/datasheet_run.sh whole tt extracted
 
-# Run the short benches on schematics at every corner, and the whole bench at tt, for
-# the table's schematic columns.
+# Run the short benches on schematics at every corner for the table's schematic columns.
 datasheet-schematic-runs: all
 	failed=0; for corner in tt slow fast; do for bench in $(DATASHEET_BENCHES); do \
 	  scripts/datasheet_run.sh $$bench $$corner schematic || failed=1; done; done; \
-	scripts/datasheet_run.sh noise tt schematic temp=85 || failed=1; \
-	scripts/datasheet_run.sh whole tt schematic || failed=1; exit $$failed
+	scripts/datasheet_run.sh noise tt schematic temp=85 || failed=1; exit $$failed
 
 # Rerun the model's records and write the model's column of the table
 datasheet-model-values: model-records
@@ -30,9 +29,9 @@ datasheet-model-values: model-records
 
 # Print the electrical characteristics table from the CI figures and the schematic runs.
 datasheet-table:
-	python3 scripts/datasheet_table.py extracted=doc/ci_c1197f2_values.csv model=doc/model_values.csv \
+	python3 scripts/datasheet_table.py extracted=$(CI_VALUES) model=doc/model_values.csv \
 	  $(foreach corner,tt slow fast,$(foreach bench,$(DATASHEET_BENCHES),schematic=$(DATASHEET_RUNS)/$(bench)-$(corner)-schematic)) \
-	  schematic=$(DATASHEET_RUNS)/noise-tt-temp_85-schematic schematic=$(DATASHEET_RUNS)/whole-tt-schematic
+	  schematic=$(DATASHEET_RUNS)/noise-tt-temp_85-schematic
 
 # Remake the plots from the kept runs. A missing run fails.
 datasheet-plots:
@@ -42,3 +41,16 @@ datasheet-plots:
 	python3 scripts/datasheet_plots.py noise $(DATASHEET_RUNS)/noise-tt-temp_85-extracted doc/noise_density.png
 	python3 scripts/datasheet_plots.py whole $(DATASHEET_RUNS)/whole-tt-extracted doc/wake_waveform.png
 	python3 scripts/datasheet_plots.py model_thd build/runs/model/thd doc/model_thd_amplitude.png
+
+# Remake the transistor plots from one kept CI run folder, a copy of the CI clone's
+# build/signoff/pocalm/spec with a run.txt naming its command and commit
+CI_RUN := build/datasheet/runs/ci
+
+.PHONY: datasheet-ci-plots
+datasheet-ci-plots:
+	python3 -c "import matplotlib" 2> /dev/null || python3 -m pip install --quiet matplotlib
+	scripts/noise_density.sh $(CI_RUN)
+	python3 scripts/datasheet_plots.py thd $(CI_RUN) doc/thd_spectrum.png
+	python3 scripts/datasheet_plots.py loop $(CI_RUN) doc/loop_gain.png
+	python3 scripts/datasheet_plots.py noise $(CI_RUN) doc/noise_density.png
+	python3 scripts/datasheet_plots.py whole $(CI_RUN) doc/wake_waveform.png
