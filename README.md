@@ -24,38 +24,43 @@ HPCS senses the common at the jack ---------------------------------------------
 
 ## Results
 
-The clean-clone CI run of commit f31d64b (`.ci/run`, exit 0 in 3948 s, over the specification's 30-minute aim) ended in SIGNOFF PASS for all four configurations: `signoff/pocalm.toml` (every transistor row at tt, slow and fast, model_ugf, the sequencer's bench, reset test and flow, and all three planted faults caught), `signoff/output_stage.toml`, `signoff/floor_p.toml` and `signoff/floor_n.toml`. Its full table is kept in `doc/ci_table_f31d64b.md`. The table below still holds the figures of the earlier CI run of commit c1197f2 where that run's figures were not copied yet; those of commit f31d64b differ in the rows changed by the widened stage1 pair: THD −72.6, −72.5 and −72.6 dB, pm_load 74.6° at slow, noise 5.86 µVrms to 24 kHz, lv_pair 1.167 V at slow, model_ugf 4.6 to 14.6 %, seq rows met (slack 0.348 and 0.113 ns). The project's own pending items in `signoff/pending` are still open.
+The clean-clone CI run of commit a66baab (`.ci/run` with an empty HOME, exit 0 in 3085 s on 8 cores, over the specification's 30-minute aim) ended in SIGNOFF OPEN for `signoff/pocalm.toml`, with every locked row met at tt, slow and fast, all three planted faults caught and only the pending items of `signoff/pending` open, and in SIGNOFF PASS for `signoff/output_stage.toml`, `signoff/floor_p.toml` and `signoff/floor_n.toml`. The table below is printed by `python3 scripts/results_table.py --run "CI of a66baab" doc/ci_a66baab_values.csv` from that run's values. Each cell gives the figure that the limit judges at that corner, or the least and greatest where the limit has two sides (mismatch samples, stress states, both loads), and the mismatch row gives the mean ± 3σ of its 30 samples beside it.
 
-| Row | Specification's limit | tt | slow | fast | View | Status |
+| Row | Specification's limit | tt | slow | fast | View | Run |
 |---|---|---|---|---|---|---|
-| function_tt, function, gain error after wake (dB) | within ±0.1 | −0.00005 | −0.00004 | −0.0001 | extracted core | met |
-| thd at 1 Vpp, every resolved harmonic (dB) | at most −70 | −72.4 | −72.2 | −72.3 | extracted core | met |
-| thd to 24 kHz, printed beside it (dB) | reported | −80.6 | −80.2 | −80.4 | extracted core | printed |
-| least idle-side current, share of its floor, 1 Vpp | at least 0.5 (plan) | 0.92 | 0.86 | 0.94 | extracted core | met |
-| least idle-side current, share of its floor, 1.4 Vpp | at least 0.5 (plan) | 0.93 | 0.00, clipped | 0.95 | extracted core | slow open |
-| thd_stretch_typ (dB) | at most −80 at tt | −72.4 | | | extracted core | stretch, missed |
-| thd_stretch_1v4 at 1.4 Vpp (dB) | at most −60 at tt | −75.9 | | | extracted core | stretch, met |
-| pm_load, 16 Ω ∥ 100 pF (°) | at least 55 | 100.1 | 79.5 | 108.7 | extracted core | met |
-| pm_cap, 100 pF alone (°) | at least 55 | 94.9 | 97.1 | 90.7 | extracted core | met |
-| pm_floor_p (°) | at least 45 | 104.0 | 104.5 | 102.4 | extracted core | met |
-| pm_floor_n (°) | at least 45 | 99.5 | 97.9 | 99.1 | extracted core | met |
-| floor loop gain at the idle point, p and n (dB) | at least 40 (plan) | 57.6, 53.7 | 55.5, 56.3 | 51.3, 50.6 | extracted core | met |
-| pm_buffer (°) | at least 45 | 63.7 | 59.7 | 60.1 | extracted core | met |
-| floor_p_start, floor_n_start | 1 | 1, 1 | 1, 1 | 1, 1 | extracted core | met |
-| noise, 20 Hz to 24 kHz at 85 °C (µVrms) | at most 6 at tt | 5.86 (f31d64b) | | | extracted core | met |
-| iq, standing current (mA) | 0.4 to 1.0 | 0.602 | 0.611 | 0.622 | extracted core | met |
-| iq_mismatch, 30 samples (mA) | 0.4 to 1.0 | 0.550 to 0.657 | 0.551 to 0.714 | 0.572 to 0.669 | extracted core | met |
-| iq mean ± 3σ over the 30 samples (mA) | inside 0.4 to 1.0 | 0.593 ± 0.090 | 0.605 ± 0.126 | 0.612 ± 0.084 | extracted core | met |
-| power at 1.8 V (mW) | at most 4.5 at tt | 2.61 | | | extracted core | met |
-| offset, 3σ of 30 samples (mV) | reported | 0.98 | | | extracted core | reported |
-| pd_current, cold and after a wake and sleep (µA) | at most 1 at fast | | | 0.0374, 0.0374 | extracted core | met |
-| wake_settle (ms) | at most 1 | 0.78 | 0.82 | 0.76 | extracted core | met |
-| pop, largest 20 µs max − min (mV) | at most 10 | 5.09 | 5.72 | 4.70 | extracted core | met |
-| lv_pair, states 1, 2 and 3 (V) | at most 1.2 | 0.961, 0.977, 0.961 | 1.121, 1.081, 1.121 | 0.854, 0.877, 0.854 | extracted core | met |
-| model_ugf (%) | at most 20 | 8.2 | 4.6 | 14.6 | model against extracted core | met (f31d64b) |
-| seq_bench, seq_reset, seq_route, seq_slack_slow, seq_slack_fast | 0 | 0, 0, 0, 0.348 ns, 0.113 ns | | | sequencer around the model, routed block | met (f31d64b) |
+| function_tt, closed-loop gain error at 1093.75 Hz after the sequencer wakes the driver, typical corner alone (dB) | within ±0.1 | −0.0000382 |  |  | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| function, closed-loop gain error at 1093.75 Hz after the sequencer wakes the driver (dB) | within ±0.1 | −0.0000382 | −0.0000311 | −0.00012 | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| thd, THD at 1093.75 Hz, 1 Vpp into 16 ohm \|\| 100 pF (dB) | at most −70 | −72.6 | −72.5 | −72.5 | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| thd_stretch_typ, THD at 1 Vpp, typical (dB) | at most −80, stretch | −72.6 |  |  | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| thd_stretch_1v4, THD at 1.4 Vpp, typical (dB) | at most −60, stretch | −76.2 |  |  | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| pm_load, phase margin of the inverter loop with 16 ohm \|\| 100 pF (°) | at least 55 | 93.8 | 74.6 | 103.0 | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| pm_cap, phase margin of the inverter loop with 100 pF alone (°) | at least 55 | 90.4 | 94.2 | 85.3 | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| pm_floor_p, phase margin of the PMOS floor loop (°) | at least 45 | 104.0 | 104.5 | 102.4 | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| pm_floor_n, phase margin of the NMOS floor loop (°) | at least 45 | 99.5 | 97.9 | 99.1 | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| pm_buffer, phase margin of the common buffer (°) | at least 45 | 63.7 | 59.7 | 60.1 | schematic (cm_buffer alone) | CI of a66baab |
+| floor_p_start, the PMOS floor loop reaches its floor from power-down (1 = yes) | at least 1 | 1 | 1 | 1 | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| floor_n_start, the NMOS floor loop reaches its floor from power-down (1 = yes) | at least 1 | 1 | 1 | 1 | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| noise, input-referred noise from 20 Hz to 24 kHz with both resistors and the buffer, at 85 C (µVrms) | at most 6 | 5.86 |  |  | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| iq, output-stage quiescent current (mA) | 0.4 to 1 | 0.602 | 0.611 | 0.622 | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| iq_mismatch, output-stage quiescent current across mismatch (mA) | 0.4 to 1 | 0.564 to 0.673 (mean 0.602 ± 0.0764 at 3σ) | 0.564 to 0.721 (mean 0.614 ± 0.107 at 3σ) | 0.584 to 0.691 (mean 0.621 ± 0.0752 at 3σ) | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| power, quiescent power at 1.8 V, 27 C (mW) | at most 4.5 | 2.61 |  |  | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| offset, untrimmed output offset from the headset common, reported across mismatch (mV) | within ±10, stretch | −0.257 to 0.894 |  |  | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| pd_current, power-down supply current at 85 C (µA) | at most 1 |  |  | 0.0378 | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| wake_settle, time from enable until the output stays within 5 mV of its final value (ms) | at most 1 | 0.715 | 0.765 | 0.716 | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| pop, largest output change in any 20 us during wake or power-down (mV) | at most 10 | 5.09 | 5.72 | 4.7 | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| lv_pair, largest voltage across any terminal pair of the sg13_lv input pair in any state (V) | at most 1.2 | 0.964 | 1.17 | 0.861 | schematic, output stage and floor amplifiers extracted | CI of a66baab |
+| model_ugf, open-loop unity-gain frequency of the model against the transistors (%) | at most 20 | 8.19 | 4.6 | 14.6 | model against the transistors | CI of a66baab |
+| seq_bench, failures of the sequencer's self-checking bench around the model | at most 0 | 0 |  |  | RTL around the model | CI of a66baab |
+| seq_reset, unknown sequencer outputs after reset in Icarus | at most 0 | 0 |  |  | RTL around the model | CI of a66baab |
+| seq_route, routing violations of the sequencer in the stock flow | at most 0 | 0 |  |  | routed block | CI of a66baab |
+| seq_slack_slow, worst setup or hold slack at the slow library with a 5% derate (ns) | at least 0 | 0.341 |  |  | routed block | CI of a66baab |
+| seq_slack_fast, worst setup or hold slack at the fast library with a 5% derate (ns) | at least 0 | 0.113 |  |  | routed block | CI of a66baab |
+| pop_signal, largest output change in any 20 us as EN falls at a peak of a 20 Hz, 1 Vpp tone (mV) | at most 10 | not run | not run | not run |  |  |
+| lv_pair_reset, largest voltage across any terminal pair of the sg13_lv input pair through the power-down after RST_N and EN fall at a 1 Vpp tone peak (V) | at most 1.2 | 0.951 | 1.17 | 0.838 | schematic, output stage and floor amplifiers extracted | CI of a66baab |
 
-The benches are whole (function rows, floor start, wake_settle, pop), thd, loop, floor_loop, buffer_loop, noise, idle (iq rows, power, offset), pd and stress (lv_pair, at state 1, 2 and 3). The 1.4 Vpp least-share figures come from the thd bench with `--at vpp=1.4` outside CI at slow and fast (commit 59d5bbb), and at tt from CI. At slow the 1.4 Vpp tone clips at 1.544 V, because MP would need under 0.1 V across it at 44 mA, and the specification asks for 1.4 Vpp at the typical corner only. The noise figure splits into 18.1 µV² from the four resistors, 11.6 µV² from stage1 and 4.7 µV² from cm_buffer. The floor loops' margins are the lower of the loop at the idle point (2 mV from the common) and the loop carrying 2 mA. The pop figure at every corner is set by the unmute fade of the whole bench's 20 mV input rest. With 0.5 mV, the driver's 3σ input offset, in series with stage1, the largest step is 5.22 and 4.96 mV, and with EN falling at the peak of a 20 Hz, 1 Vpp tone it is 62 mV, which is open (`make pop-offset-3sigma`, `make pop-en-fall-20hz`). The recorded runs outside CI are in `doc/runs.md`, the design review's findings in `doc/design_review.rst`, and each design failure in `doc/failures.md`.
+pop_signal, the project's own row, reads not run because its open runs leave no value in the table: OUT moved by 61.2 and 83.0 mV in 20 µs at tt (positive and negative peak) and 70.7 and 87.5 mV at fast, and both slow runs stopped on a time step during the power-down. It is listed in `signoff/pending`, with the mute fade, the slow pd run, the asleep detector's early rise, the least share at 1.4 Vpp at slow and the CI time.
+
+The benches are whole (function rows, floor start, wake_settle, pop), thd, loop, floor_loop, buffer_loop, noise, idle (iq rows, power, offset), pd, stress (lv_pair at state 1, 2 and 3, and lv_pair_reset at state 4, the power-down after RST_N and EN fall at a tone peak) and pop_signal. Every bench that powers the driver down runs until the supply has stayed under 1 µA for over 100 µs and fails a run that ends awake. The pop figure is the larger of the unmute of the whole bench's 20 mV input rest and its power-down (4.70 mV at fast is the power-down's). The noise figure splits into 18.1 µV² from the four resistors, 11.6 µV² from stage1 and 4.7 µV² from cm_buffer. The recorded runs outside CI are in `doc/runs.md`, the design review's findings in `doc/design_review.rst`, and each design failure in `doc/failures.md`.
 
 ## Set-up and use
 
