@@ -187,3 +187,17 @@ These figures are the model's and far below the transistors' −72.6 dB at 1 Vpp
 | fast | 7.07 | 0.20 | 0.715 | 0.715 | 0 |
 
 The model's ramps are the design's nominal times at every corner (floor 150 µs, hold fade 130 µs, clamp 50 µs, unmute fade 250 µs), and its power-down follows the planned timing (a 2 ms fade that moves OUT evenly, ASLEEP 3 ms after EN falls). They are not measured from the core, so the timing is the same at every corner. The wake step is the unmute of the 20 mV rest through a shunt whose conductance is exponential in its gate ramp. The transistors' whole bench gives 5.09 mV at tt, and their power-down still uses a fade of about 250 µs.
+
+## CPU time by bench in CI
+
+The clean-clone CI run of commit a66baab took 3085 s on 8 cores. The transient analysis time that ngspice reports in each run's log, summed over the runs of each bench, is given beside the budget of the architecture's Verification section. The AC benches, the model, the sequencer and the drawn cells' configurations are not counted here.
+
+| Bench | Runs | CPU minutes | Budget (CPU minutes) |
+|---|---|---|---|
+| stress | 12 | 131.9 | 60 |
+| pop_signal | 6 | 50.7 | 24 |
+| idle | 93 | 35.5 | 14 |
+| whole | 3 | 26.8 | 18 |
+| pd | 1 (fast) | 10.7 | 15 |
+
+Stress and pop_signal set the CI time. Every clocked stress state repeats the whole wake, and each state's run through the driver takes 5.5 to 14 minutes.
