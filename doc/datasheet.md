@@ -43,45 +43,45 @@ The closed-loop gain is −1 (20 kΩ over 20 kΩ). Every figure below was simula
 
 Each row gives the specification's limit and the figure at each corner from three views of the driver:
 
-- **schematic**: every cell simulated from its schematic, the drawn output stage and floor amplifiers included. Each run was made with `signoff sim signoff/pocalm.toml BENCH --corner CORNER -j 1 --schematic` on commit 062e531 (the noise row with `--at temp=85`), and its `cells.spice` lists every cell as a schematic. `make datasheet-schematic-runs` makes them again.
-- **extracted**: the output stage and both floor amplifiers from their Magic extraction (capacitance only), every other cell a schematic with estimated wire loads. These figures come from the clean-clone CI run of commit c1197f2 (`signoff run signoff/pocalm.toml`), as the README's results table gives them.
-- **model**: the real-number SystemVerilog model. The model is not part of this release yet, so its cells read not run. Its figures and its plot of THD against amplitude will be added with it.
+- **schematic**: every cell simulated from its schematic, the drawn output stage and floor amplifiers included. Each run was made with `signoff sim signoff/pocalm.toml BENCH --corner CORNER -j 1 --schematic` on commit ed9eb53 (the noise row with `--at temp=85`), before the wake and power-down control moved from the bias cell into its own wake cell with the same devices, and its `cells.spice` lists every cell as a schematic. The whole, pd and stress benches were not run on schematics. `make datasheet-schematic-runs` makes them again.
+- **extracted**: the output stage and both floor amplifiers from their Magic extraction (capacitance only), every other cell a schematic with estimated wire loads. These figures come from the clean-clone CI run of commit a66baab (`signoff run signoff/pocalm.toml`), whose values are kept in `doc/ci_a66baab_values.csv`.
+- **model**: the real-number SystemVerilog model with each corner's parameters from the model bench, from `make model-records` on commit ed9eb53 (`doc/model_values.csv`, written by `make datasheet-model-values`). The model gives THD at tt, the wake's settling and largest step, and its own agreement with the transistors. Its other cells read not run.
 
-The table was printed by `make datasheet-table` (`scripts/datasheet_table.py`), which reads each schematic run's `spec/values.csv` and the CI figures as typed into `doc/ci_c1197f2_values.csv`, and takes the limits from `signoff/pocalm.limits.toml`. Where a row holds several values at a corner (mismatch samples, stress states), the table gives the one that the limit judges, or the least and greatest where the limit has two sides. A blank cell is a corner at which the specification does not set that row.
+The table was printed by `make datasheet-table` (`scripts/datasheet_table.py`), which reads each schematic run's `spec/values.csv`, the CI values and the model's values, and takes the limits from `signoff/pocalm.limits.toml`. Where a row holds several values at a corner (mismatch samples, stress states), the table gives the one that the limit judges, or the least and greatest where the limit has two sides. A blank cell is a corner at which the specification does not set that row.
 
 | Parameter | Unit | Specification's limit | tt schematic | tt extracted | tt model | slow schematic | slow extracted | slow model | fast schematic | fast extracted | fast model |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Closed-loop gain error at 1093.75 Hz after wake | dB | within ±0.1 | −0.0000456 | −0.00005 | not run | not run | −0.00004 | not run | not run | −0.0001 | not run |
-| THD at 1 Vpp, every resolved harmonic | dB | at most −70 | −70.9 | −72.4 | not run | −70.9 | −72.2 | not run | −70.4 | −72.3 | not run |
-| THD at 1 Vpp, stretch | dB | at most −80, stretch | −70.9 | −72.4 | not run |  |  |  |  |  |  |
-| THD at 1.4 Vpp, stretch | dB | at most −60, stretch | −74.4 | −75.9 | not run |  |  |  |  |  |  |
-| Phase margin, 16 Ω ∥ 100 pF | ° | at least 55 | 90.8 | 100.1 | not run | 75.4 | 79.5 | not run | 98.5 | 108.7 | not run |
-| Phase margin, 100 pF alone | ° | at least 55 | 92.5 | 94.9 | not run | 97.0 | 97.1 | not run | 87.3 | 90.7 | not run |
+| Closed-loop gain error at 1093.75 Hz after wake | dB | within ±0.1 | not run | −0.0000382 | not run | not run | −0.0000311 | not run | not run | −0.00012 | not run |
+| THD at 1 Vpp, every resolved harmonic | dB | at most −70 | −71.0 | −72.6 | −118.0 | −71.1 | −72.5 | not run | −70.5 | −72.5 | not run |
+| THD at 1 Vpp, stretch | dB | at most −80, stretch | −71.0 | −72.6 | −118.0 |  |  |  |  |  |  |
+| THD at 1.4 Vpp, stretch | dB | at most −60, stretch | −74.6 | −76.2 | −103.1 |  |  |  |  |  |  |
+| Phase margin, 16 Ω ∥ 100 pF | ° | at least 55 | 84.8 | 93.8 | not run | 70.8 | 74.6 | not run | 92.7 | 103.0 | not run |
+| Phase margin, 100 pF alone | ° | at least 55 | 88.6 | 90.4 | not run | 94.2 | 94.2 | not run | 82.5 | 85.3 | not run |
 | Phase margin, PMOS floor loop | ° | at least 45 | 107.3 | 104.0 | not run | 108.1 | 104.5 | not run | 105.9 | 102.4 | not run |
 | Phase margin, NMOS floor loop | ° | at least 45 | 103.1 | 99.5 | not run | 100.1 | 97.9 | not run | 102.2 | 99.1 | not run |
 | Phase margin, common buffer | ° | at least 45 | 63.7 | 63.7 | not run | 59.7 | 59.7 | not run | 60.1 | 60.1 | not run |
-| PMOS floor loop starts from power-down |  | at least 1 | 1 | 1 | not run | not run | 1 | not run | not run | 1 | not run |
-| NMOS floor loop starts from power-down |  | at least 1 | 1 | 1 | not run | not run | 1 | not run | not run | 1 | not run |
-| Input noise, 20 Hz to 24 kHz, 85 °C | µVrms | at most 6 | 5.91 | 5.91 | not run |  |  |  |  |  |  |
+| PMOS floor loop starts from power-down |  | at least 1 | not run | 1 | not run | not run | 1 | not run | not run | 1 | not run |
+| NMOS floor loop starts from power-down |  | at least 1 | not run | 1 | not run | not run | 1 | not run | not run | 1 | not run |
+| Input noise, 20 Hz to 24 kHz, 85 °C | µVrms | at most 6 | 5.85 | 5.86 | not run |  |  |  |  |  |  |
 | Output-stage quiescent current | mA | 0.4 to 1 | 0.602 | 0.602 | not run | 0.598 | 0.611 | not run | 0.622 | 0.622 | not run |
-| Quiescent current, 30 mismatch samples | mA | 0.4 to 1 | 0.516 to 0.669 | 0.55 to 0.657 | not run | 0.492 to 0.677 | 0.551 to 0.714 | not run | 0.547 to 0.684 | 0.572 to 0.669 | not run |
+| Quiescent current, 30 mismatch samples | mA | 0.4 to 1 | 0.518 to 0.669 | 0.564 to 0.673 | not run | 0.492 to 0.677 | 0.564 to 0.721 | not run | 0.548 to 0.684 | 0.584 to 0.691 | not run |
 | Quiescent power at 1.8 V | mW | at most 4.5 | 2.61 | 2.61 | not run |  |  |  |  |  |  |
-| Output offset, mean ± 3σ of 30 samples | mV | within ±10, stretch | −0.384 to 0.984 | 0.98 | not run |  |  |  |  |  |  |
-| Power-down supply current | µA | at most 1 |  |  |  |  |  |  | not run | 0.0374 | not run |
-| Settling from EN to within 5 mV | ms | at most 1 | 0.779 | 0.78 | not run | not run | 0.82 | not run | not run | 0.76 | not run |
-| Largest output change in any 20 µs | mV | at most 10 | 5.09 | 5.09 | not run | not run | 5.72 | not run | not run | 4.7 | not run |
-| Largest voltage on the sg13_lv pair | V | at most 1.2 | not run | 0.977 | not run | not run | 1.12 | not run | not run | 0.877 | not run |
-| Model against transistors, open-loop UGF | % | at most 20 | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| Output offset, mean ± 3σ of 30 samples | mV | within ±10, stretch | −0.369 to 0.947 | −0.257 to 0.894 | not run |  |  |  |  |  |  |
+| Power-down supply current | µA | at most 1 |  |  |  |  |  |  | not run | 0.0378 | not run |
+| Settling from EN to within 5 mV | ms | at most 1 | not run | 0.715 | 0.715 | not run | 0.765 | 0.715 | not run | 0.716 | 0.715 |
+| Largest output change in any 20 µs | mV | at most 10 | not run | 5.09 | 7.11 | not run | 5.72 | 7.15 | not run | 4.7 | 7.07 |
+| Largest voltage on the sg13_lv pair | V | at most 1.2 | not run | 0.964 | not run | not run | 1.17 | not run | not run | 0.861 | not run |
+| Model against transistors, open-loop UGF | % | at most 20 | not run | 8.19 | 8.19 | not run | 4.6 | 4.61 | not run | 14.6 | 14.6 |
 
-The schematic column reads not run for the whole bench at slow and fast and for the pd and stress benches at every corner. These benches take from several CPU minutes to about 20 a run, and only the whole bench at tt was run on schematics for this datasheet. Their extracted figures are the CI run's.
+The schematic column reads not run for the whole, pd and stress benches, which take 5 to 14 CPU minutes a run and were run only in CI, on the extraction.
 
-The DC figures (iq, power, offset) agree within about 2 % between the schematic and extracted views, because the extraction adds capacitance only. The mismatch spread of iq is wider on the schematic, probably because each schematic output device takes one mismatch draw where its extraction takes one for each unit device. THD at 1 Vpp is −70.9 dB at tt on the schematic against −72.4 dB extracted. On the schematic it is −70.9 and −70.4 dB at slow and fast, within 0.5 dB of the limit. The THD spectrum below shows why the figure sits near the limit in both views. For the offset the README gives only the upper end of mean ± 3σ, 0.98 mV.
+The DC figures (iq, power, offset) agree within about 2 % between the schematic and extracted views, because the extraction adds capacitance only. The mismatch spread of iq is wider on the schematic, probably because each schematic output device takes one mismatch draw where its extraction takes one for each unit device. THD at 1 Vpp is −71.0 dB at tt on the schematic against −72.6 dB extracted, and −70.5 dB at fast on the schematic, within 0.5 dB of the limit. The THD spectrum below shows why the figure sits near the limit in both views.
 
 The noise row integrates from 19.96 Hz to 24.0 kHz. An earlier bench stopped its sweep at 22.96 kHz and read 5.91 µVrms, which held to 24 kHz was 6.01 µVrms, over the limit. The stage1 pair was then widened from 2500 to 3500 µm a side for its flicker noise, and the bench now refuses a sweep that does not cover the band.
 
 ## Typical performance curves
 
-Every curve is at tt from the extracted view, made by `make datasheet-plots` (`scripts/datasheet_plots.py`) from a `signoff sim` run folder kept by `make datasheet-runs`. The run's command and commit are printed under each plot. Those runs, on commit 062e531, reproduce the CI figures of commit c1197f2: THD −72.41 dB, phase margins of 100.1° and 94.9°, 5.908 µVrms of noise, settling in 0.78 ms and a largest 20 µs step of 5.09 mV.
+Every transistor curve is at tt from the extracted view, made by `make datasheet-ci-plots` (`scripts/datasheet_plots.py`) from the kept run folder of the clean-clone CI run of commit a66baab, whose command and commit are printed under each plot. The model's curve is made by `make datasheet-plots` from `make model-thd`.
 
 ### THD spectrum at 1 Vpp
 
@@ -103,23 +103,21 @@ The noise bench writes only the integrated totals, so `scripts/noise_density.sh`
 
 ## Wake and power-down
 
-You wake the driver by raising EN with CLK running. EN passes a two-flop synchroniser, and the sequencer then steps through the wake on its own clock. Until the floor loops are up, both output gates are parked off, a clamp holds the first stage's output near the second stage's balance point, and a mute shunt at the midpoint of the input resistor holds OUT at the common. The times below are from EN rising in the whole bench at tt on the extracted view (`signoff sim signoff/pocalm.toml whole --corner tt`, commit 062e531), except where they follow from the sequencer's counts.
+You wake the driver by raising EN with CLK running at 100 kHz. EN passes a two-flop synchroniser, and the sequencer then steps through the wake on its own clock, once ASLEEP from the analog core says that any earlier power-down has ended. Until the floor loops are up, both output gates are held off, a clamp holds the first stage's output near the second stage's balance point, and a mute shunt at the midpoint of the input resistor holds OUT at the common. The times below are from EN rising in the whole bench at tt, from the clean-clone CI run of commit a66baab, except where they follow from the sequencer's counts.
 
 | Step | Starts | What happens | Time from EN at tt |
 |---|---|---|---|
-| bias | EN high, after the synchroniser | bias_en starts the bias, the common buffer and the stages | 2 to 3 µs (counts) |
-| floor | 20 clocks after bias_en | floor_en ramps both floor references together over about 150 µs, so MP and MN rise to their floor while OUT stays at the common | about 23 µs (counts) |
-| ready | both floor loops at 80 % of their floor | ready_p and ready_n rise | 151.7 and 151.8 µs |
-| hand-over | both flags high for 16 clocks after their synchroniser | the gate holds fade over about 130 µs, so the main loop takes the gates proportionally | about 170 µs (counts) |
-| unclamp | 160 clocks after hand-over | the 90 kΩ clamp opens over about 50 µs | 329.5 µs |
-| unmute | 50 clocks after unclamp | the mute shunt fades out over about 250 µs | 379.5 µs (counts) |
-| READY | 400 clocks after unmute | READY rises, and OUT is within 5 mV of its final value | 779.5 µs |
+| bias | EN high and ASLEEP high, after the synchroniser | bias_en starts the bias, the common buffer and the stages | 20 to 30 µs (counts) |
+| floor | 2 clocks after bias_en | floor_en ramps both floor references together over about 150 µs, so MP and MN rise to their floor while OUT stays at the common | 40 to 50 µs (counts) |
+| ready | both floor loops at 80 % of their floor | ready_p and ready_n rise | 174.3 and 174.3 µs |
+| hand-over | both flags high for 2 clocks after their synchroniser | the gate holds fade over about 130 µs, so the main loop takes the gates proportionally | about 205 µs (counts) |
+| unclamp | 16 clocks after hand-over | the 90 kΩ clamp opens over about 50 µs | 365.0 µs |
+| unmute | 5 clocks after unclamp | the mute shunt fades out over about 250 µs | about 415 µs (counts) |
+| READY | 30 clocks after unmute | READY rises, and OUT is within 5 mV of its final value | 715.0 µs |
 
-READY rises 0.78, 0.82 and 0.76 ms after EN at tt, slow and fast (CI run of commit c1197f2), against the 1 ms that the specification allows for settling. If the floor loops have not both reported within 2000 clocks of floor_en, the sequencer stops in a timeout state with the driver muted and READY low, and only EN low or RST_N low leaves it.
+READY rises 0.715, 0.765 and 0.705 ms after EN at tt, slow and fast in that CI run, against the 1 ms that the specification allows for settling. If the floor loops have not both reported within 200 clocks (2 ms) of floor_en, the sequencer stops in a timeout state with the driver muted and READY low, and only EN low or RST_N low leaves it. Once READY is high you may stop CLK. The sequencer holds its state without a clock, and the power-down needs none.
 
-Once READY is high you may stop CLK. The sequencer holds its state without a clock, and the power-down needs none.
-
-You put the driver to sleep by lowering EN. EN reaches the analog ramps directly through its own level shifter and clears the sequencer asynchronously, so a stopped clock can neither hold the driver awake nor restart it unsequenced. RST_N low and a lost VDDD (read as EN low) do the same. The power-down mirrors the wake: the mute shunt fades back on, the clamp closes, the gate holds ramp back on, the floor references ramp down, and the bias is released once the floor ramp is under its threshold. In the same run the supply current fell under 1 µA 1.16 ms after EN fell. The largest change of OUT in any 20 µs was 5.09 mV in that run, against the 10 mV limit, and it was set by the unmute fade of the bench's 20 mV input rest.
+You put the driver to sleep by lowering EN. EN reaches the analog ramps directly through its own level shifter and clears the sequencer asynchronously, so a stopped clock can neither hold the driver awake nor restart it unsequenced. RST_N low and a lost VDDD (read as EN low) do the same. The power-down mirrors the wake: the mute shunt fades back on, the clamp closes, the gate holds ramp back on, the floor references ramp down, and the bias is released once the floor ramp is under its threshold. The asleep detector then raises ASLEEP. In the same run the supply current stayed under 1 µA from 1.165 ms after EN fell, and ASLEEP rose 1.165 ms after EN fell (1.366 and 0.992 ms at slow and fast). The largest change of OUT in any 20 µs was 5.09 mV in that run, against the 10 mV limit, set by the unmute fade of the bench's 20 mV input rest (4.65 mV in the power-down).
 
 ![Wake, tone and power-down at tt](wake_waveform.png)
 
@@ -127,8 +125,8 @@ The plot shows OUT − HPCS at full scale and zoomed, EN and READY, and the VDD 
 
 Note these limits when you plan the sequence of the rest of your chip:
 
-- Bring IN back to the common before you lower EN. With EN falling at the peak of a 20 Hz, 1 Vpp tone, OUT moved by 62 mV in 20 µs (`make pop-en-fall-20hz`), against the 10 mV limit, because the mute shunt fades the held input in about 250 µs.
-- The sequencer does not wait for a power-down to end before it starts a new wake. Keep EN low until the power-down has ended (1.16 ms at tt, and about 1 ms at slow as `signoff/pending` gives it). The stress bench raises EN again 0.55 ms after it fell and holds the sg13_lv pair within 1.2 V there, but no bench judges the output of such a wake for pops or settling.
+- A new wake starts only once ASLEEP is high. The 1 ms wake therefore holds only after EN has been low for at least the power-down time, 1.17 ms at tt (`make whole-en-low`, commit 3cd3750). With EN low for only 50 µs, the driver powers down, waits for ASLEEP and wakes again with no step over 10 mV, and READY rises 1.83 ms after EN returns.
+- Bring IN back to the common before you lower EN. With EN falling at the peak of a 20 Hz, 1 Vpp tone, OUT moves by 61 to 83 mV in 20 µs (pop_signal bench at tt), against the 10 mV limit, because the mute shunt fades the held input in about 250 µs. This row is open.
 - At slow (1.7 V), OUT clips at 1.544 V with a 1.4 Vpp tone. The specification asks for 1.4 Vpp at tt only.
 
 ## Real-number model
@@ -173,17 +171,15 @@ The output stage and both floor amplifiers are drawn by Magic Tcl scripts in `la
 
 ## Sign-off status
 
-The clean-clone CI run of commit c1197f2 ended in SIGNOFF PASS for `signoff/output_stage.toml`, `signoff/floor_p.toml` and `signoff/floor_n.toml` (zero DRC errors, an LVS match and each cell's margin row), and in SIGNOFF OPEN for `signoff/pocalm.toml`. Every transistor row of the driver is met at every corner there, the noise row as the bench measures it (see its band under Electrical characteristics), and the items below stand open in `signoff/pending`.
+The clean-clone CI run of commit a66baab ended in SIGNOFF PASS for `signoff/output_stage.toml`, `signoff/floor_p.toml` and `signoff/floor_n.toml` (zero DRC errors, an LVS match and each cell's margin row), and in SIGNOFF OPEN for `signoff/pocalm.toml`. Every locked row of the driver, the model and the sequencer is met there at every corner, and all three planted faults were caught. The items below stand open in `signoff/pending`.
 
 | Open item | Reason |
 |---|---|
-| model_ugf, model, fault_model | The real-number SystemVerilog model, its command bench and the planted circuit fault that must move one of its figures are not built yet. |
-| seq_bench, seq_reset, seq | The sequencer's self-checking bench and reset test around the model are not built yet. The Icarus testbench of the sequencer alone runs in `make test` and checks that no output is unknown after reset. |
-| seq_route, seq_slack_slow, seq_slack_fast, seq_flow | The stock OpenROAD flow script for the sequencer is not built yet. |
-| fault_logic | The planted logic fault is not built yet. |
-| mute_fade | READY rises after the fade at every corner, but the shunt fades by a linear gate ramp rather than by a fade shaped in conductance. Its steepest 20 µs carries about a quarter of the step (5.1 mV of the 20 mV rest at tt), and the power-down takes about 1 ms at slow against the 400 µs planned. |
-| pd_after_wake_slow | The power-down current after a full wake and sleep is measured at fast (0.0374 µA) and tt (0.00042 µA), but the slow pd run stops on a time step as a power-down detector trips. |
-| pop_en_fall_20hz | With EN falling at the peak of a 20 Hz, 1 Vpp tone, OUT moves by 61.97 mV in 20 µs against the 10 mV pop limit. |
+| pop_signal | With EN falling at the peak of a 20 Hz, 1 Vpp tone, OUT moves by 61 to 87 mV in 20 µs against the 10 mV limit, and both slow runs stop on a time step in the power-down. |
+| mute_fade | The shunt still fades by a linear gate ramp in about 250 µs. A servoed fade was tried in design decks and is not in the schematic. |
+| pd_after_wake_slow | The pd bench at slow stopped on a time step 20 ns after EN fell. The pd_current row, judged at fast, is met. |
+| asleep_detector | ASLEEP rises about 1 µs after the bias release, while the supply current is still falling. |
 | least_share_1v4_slow | At slow the 1.4 Vpp tone clips, THD is −31.9 dB and MN's current falls to zero at the peaks. The specification asks for 1.4 Vpp at tt only. |
+| ci_time | CI took 3085 s on 8 cores, over the 30 minutes that the specification aims at. |
 
-The stretch row thd_stretch_typ (−80 dB at tt) is missed at −72.4 dB and gates nothing.
+The stretch row thd_stretch_typ (−80 dB at tt) is missed at −72.6 dB and gates nothing.
