@@ -12,7 +12,6 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # Above this supply current the driver counts as awake.
-ASLEEP_A = 1e-6
 
 
 def bench_folder(run, bench, corner):
@@ -261,7 +260,7 @@ def event_times(table, params, vdig):
               "unclamp": measure.first_crossing(t, table["unclamp"], half, ten),
               "ready": measure.first_crossing(t, table["ready"], half, ten),
               "en_fall": measure.first_crossing(t, table["en"], half, ten, rising=False),
-              "asleep": stays_under(t, supply, ASLEEP_A, tsleep)}
+              "asleep": measure.asleep_since(t, supply, tsleep)}
     missing = [name for name, when in events.items() if when is None]
     if missing:
         raise MeasureError("no edge for " + ", ".join(missing))
@@ -269,18 +268,6 @@ def event_times(table, params, vdig):
         raise MeasureError("EN does not switch when whole.params says")
     return events
 
-
-def stays_under(time, current, threshold, start):
-    """The time after start from which the current stays under the threshold to the end,
-    so that a short spike after a first fall counts. None if it ends above."""
-    late = np.where(time >= start)[0]
-    over = late[current[late] > threshold]
-    if len(over) == 0:
-        return None
-    last = over[-1]
-    if last == len(time) - 1:
-        return None
-    return float(time[last + 1])
 
 
 def plot_whole(folder, output, label):
