@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and the plan was revised for each finding. A second review of the plan added the cases S1 to S5. The review of the first whole circuit added R12 to R25, the review of the revised plan R26 to R29, and the review of the drawn driver and its revised plan R32 to R44 (R30, R31, R37 and R41 concern the distortion at the crossings, the loop's operating points and the floor amplifiers' layout, and are not in this table yet). Each row's fix says whether it is done or still open. The table gives each failing case, its severity, the fix, and the bench or run that covers it. Benches marked CI run in ``signoff run signoff/pocalm.toml``; the others are make targets whose results are recorded in ``doc/runs.md``.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and the plan was revised for each finding. A second review of the plan added the cases S1 to S5. The review of the first whole circuit added R12 to R25, the review of the revised plan R26 to R29, the review of the drawn driver and its revised plan R32 to R44, and the review of the documents R45 (R30, R31, R37 and R41 concern the distortion at the crossings, the loop's operating points and the floor amplifiers' layout, and are not in this table yet). Each row's fix says whether it is done or still open. The table gives each failing case, its severity, the fix, and the bench or run that covers it. Benches marked CI run in ``signoff run signoff/pocalm.toml``; the others are make targets whose results are recorded in ``doc/runs.md``.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +130,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R19
      - The mute shunt ramps in gate voltage, READY rises before the fade ends and power-down lasts 1.45 ms.
      - serious
-     - Partly fixed. The shunt's gate ramp is 1.5 times as fast, the fade ends about 250 µs after unmute, and READY rises 400 clocks after unmute, after the fade at every corner. The fade is still a subthreshold sigmoid of a linear gate ramp, not shaped in conductance, and the power-down takes about 1 ms at the slow corner. Both are listed as pending.
+     - Partly fixed. The shunt's gate ramp is 1.5 times as fast, the fade takes about 250 µs at tt, and READY rises 300 µs after unmute, which at fast came 11 µs before OUT settled (R45). The fade is still a subthreshold sigmoid of a linear gate ramp, not shaped in conductance, and the power-down takes about 1.4 ms at the slow corner. Both are listed as pending.
      - whole bench (CI, wake_settle and pop rows)
    * - R20
      - The catch devices carried 11 µA against an 80 µA need at ss, −20 °C, and the pair saw 1.24 V.
@@ -201,7 +201,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R35
      - Nothing checks that the power-down has ended inside the pop window.
      - minor
-     - The whole bench runs until asleep (see R33) and fails a run that ends awake. The slow run stopped on a time step in the bias release until every node of the driver's benches was given a 1 TΩ shunt, about 1 pA at 1 V.
+     - The whole bench runs until asleep (see R33) and fails a run that ends awake. The slow run stopped on a time step in the bias release until every node of the whole bench was given a 1 TΩ shunt, about 1 pA at 1 V.
      - whole bench (CI)
    * - R36
      - The measurement tests pass with nine wrong measurements.
@@ -238,3 +238,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - A new wake starts only while ASLEEP is high. With EN low for 50 µs at tt the driver powers down, waits for ASLEEP and wakes again, with no step over 10 mV and nothing stuck, and READY rises 1.83 ms after EN returns. The 1 ms wake holds after EN has been low for at least the power-down time, 1.17 ms at tt.
      - make whole-en-low, the seq bench's EN-low cases (CI)
+   * - R45
+     - At fast READY rose at 0.705 ms, before OUT settled (0.716 ms); no document said where IN rests.
+     - minor
+     - Documents: READY ends the count, not the fade; IN rests within 20 mV of the common.
+     - whole bench (CI)

@@ -107,7 +107,7 @@ The full sign-off, as CI runs it, is `signoff run` on each configuration in `sig
 | EN | input | VDDD logic | high wakes the driver, low puts it to sleep |
 | CLK | input | VDDD logic | sequencer clock, 100 kHz |
 | RST_N | input | VDDD logic | asynchronous sequencer reset, active low |
-| READY | output | VDDD logic | high once the driver is unmuted |
+| READY | output | VDDD logic | high once the sequencer has finished the wake |
 
 ## Wake and power-down
 
@@ -120,11 +120,11 @@ EN high starts the bias through the sequencer after a two-flop synchroniser, onc
 | hand-over | both loops at 80 % of their floor for 2 clocks | 20 µs | the holds fade over about 130 µs with the clamp at low gain, so the main loop takes the gates proportionally |
 | unclamp | 16 clocks | 160 µs | the 90 kΩ x1 clamp opens over about 50 µs |
 | unmute | 5 clocks | 50 µs | the mute shunt fades out over about 250 µs |
-| READY | 30 clocks | 300 µs | READY rises after the fade has ended at every corner |
+| READY | 30 clocks | 300 µs | READY rises. The fade can still be ending at fast and with a signal at IN |
 | timeout | 200 clocks from floor_en | 2 ms | no ready flags: the driver stays muted and READY low |
 
 The host may stop CLK once READY is high, and the benches do.
 
 EN low reaches the analog ramps directly through its own level shifter, a lost VDDD reads as EN low, and RST_N low clears the sequencer, which drops bias_en. Either way the power-down mirrors the wake: the shunt fades back on, the clamp closes, the holds ramp back on, the floor references ramp down, and the bias is released once the floor ramp is under its threshold. The asleep detector in the wake cell then raises ASLEEP, returned through a level shifter to the sequencer. EN low clears the sequencer asynchronously, so a stopped clock can neither keep the driver awake nor restart it unsequenced.
 
-A new wake starts only while ASLEEP is high. The 1 ms wake therefore runs from EN after a full power-down, and EN must stay low for at least the power-down time before it rises again: 1.17 ms at tt (`make whole-en-low`, commit 3cd3750). With EN low for only 50 µs, the driver powers down, waits for ASLEEP and wakes again, with no step over 10 mV, and READY rises 1.83 ms after EN returns. Bring IN back to the common before you lower EN, because the power-down fade of a held signal is still open (pop_signal in `signoff/pending`).
+A new wake starts only while ASLEEP is high. The 1 ms wake therefore runs from EN after a full power-down, and EN must stay low for at least the power-down time before it rises again: 1.17 ms at tt (`make whole-en-low`, commit 3cd3750). With EN low for only 50 µs, the driver powers down, waits for ASLEEP and wakes again, with no step over 10 mV, and READY rises 1.83 ms after EN returns. Keep IN within 20 mV of the headset common while the driver wakes and while it powers down. Each fade moves OUT by about a quarter of that rest in 20 µs (5.09 mV with 20 mV at tt, CI of a66baab), so a larger rest can break the 10 mV limit. The power-down fade of a held signal is still open (pop_signal in `signoff/pending`).

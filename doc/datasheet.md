@@ -16,7 +16,7 @@ Pocalm is a hard macro in IHP SG13G2 that drives a 16 Ω headphone, with up to 1
 | EN | input | VDDD logic | high wakes the driver, low puts it to sleep |
 | CLK | input | VDDD logic | sequencer clock, 100 kHz |
 | RST_N | input | VDDD logic | asynchronous sequencer reset, active low |
-| READY | output | VDDD logic | high once the driver is awake and unmuted |
+| READY | output | VDDD logic | high once the sequencer has finished the wake |
 
 ## Operating conditions
 
@@ -113,9 +113,9 @@ You wake the driver by raising EN with CLK running at 100 kHz. EN passes a two-f
 | hand-over | both flags high for 2 clocks after their synchroniser | the gate holds fade over about 130 µs, so the main loop takes the gates proportionally | about 205 µs (counts) |
 | unclamp | 16 clocks after hand-over | the 90 kΩ clamp opens over about 50 µs | 365.0 µs |
 | unmute | 5 clocks after unclamp | the mute shunt fades out over about 250 µs | about 415 µs (counts) |
-| READY | 30 clocks after unmute | READY rises, and OUT is within 5 mV of its final value | 715.0 µs |
+| READY | 30 clocks after unmute | READY rises. The mute fade can still be ending, most at fast and with a signal at IN | 715.0 µs |
 
-READY rises 0.715, 0.765 and 0.705 ms after EN at tt, slow and fast in that CI run, against the 1 ms that the specification allows for settling. If the floor loops have not both reported within 200 clocks (2 ms) of floor_en, the sequencer stops in a timeout state with the driver muted and READY low, and only EN low or RST_N low leaves it. Once READY is high you may stop CLK. The sequencer holds its state without a clock, and the power-down needs none.
+READY rises 0.715, 0.765 and 0.705 ms after EN at tt, slow and fast in that CI run, against the 1 ms that the specification allows for settling. READY marks the end of the sequencer's count, not of the mute fade. At fast OUT settled 0.716 ms after EN, after READY at 0.705 ms, and a tone that plays through the wake is still fading in when READY rises, so take OUT as settled 1 ms after EN. If the floor loops have not both reported within 200 clocks (2 ms) of floor_en, the sequencer stops in a timeout state with the driver muted and READY low, and only EN low or RST_N low leaves it. Once READY is high you may stop CLK. The sequencer holds its state without a clock, and the power-down needs none.
 
 You put the driver to sleep by lowering EN. EN reaches the analog ramps directly through its own level shifter and clears the sequencer asynchronously, so a stopped clock can neither hold the driver awake nor restart it unsequenced. RST_N low and a lost VDDD (read as EN low) do the same. The power-down mirrors the wake: the mute shunt fades back on, the clamp closes, the gate holds ramp back on, the floor references ramp down, and the bias is released once the floor ramp is under its threshold. The asleep detector then raises ASLEEP. In the same run the supply current stayed under 1 µA from 1.165 ms after EN fell, and ASLEEP rose 1.165 ms after EN fell (1.366 and 0.992 ms at slow and fast). The largest change of OUT in any 20 µs was 5.09 mV in that run, against the 10 mV limit, set by the unmute fade of the bench's 20 mV input rest (4.65 mV in the power-down).
 
@@ -126,7 +126,7 @@ The plot shows OUT − HPCS at full scale and zoomed, EN and READY, and the VDD 
 Note these limits when you plan the sequence of the rest of your chip:
 
 - A new wake starts only once ASLEEP is high. The 1 ms wake therefore holds only after EN has been low for at least the power-down time, 1.17 ms at tt (`make whole-en-low`, commit 3cd3750). With EN low for only 50 µs, the driver powers down, waits for ASLEEP and wakes again with no step over 10 mV, and READY rises 1.83 ms after EN returns.
-- Bring IN back to the common before you lower EN. With EN falling at the peak of a 20 Hz, 1 Vpp tone, OUT moves by 61 to 83 mV in 20 µs (pop_signal bench at tt), against the 10 mV limit, because the mute shunt fades the held input in about 250 µs. This row is open.
+- Keep IN within 20 mV of the headset common while the driver wakes and while it powers down. Each fade moves OUT by about a quarter of that rest in 20 µs (5.09 mV with 20 mV at tt, CI run of a66baab), so a larger rest can break the 10 mV limit. With EN falling at the peak of a 20 Hz, 1 Vpp tone, OUT moves by 61 to 83 mV in 20 µs (pop_signal bench at tt), against the 10 mV limit, because the mute shunt fades the held input in about 250 µs. This row is open.
 - At slow (1.7 V), OUT clips at 1.544 V with a 1.4 Vpp tone. The specification asks for 1.4 Vpp at tt only.
 
 ## Real-number model

@@ -28,16 +28,16 @@ A wake starts from the off state while the synchronised EN and ASLEEP are both h
 | hand-over | after the filter | handover | HANDOVER_TIME = 16 | 160 µs |
 | unclamp | after the hand-over | unclamp | CLAMP_RELEASE = 5 | 50 µs |
 | unmute | after unclamp | unmute | FADE = 30 | 300 µs |
-| awake | after the unmute fade | ready | | |
+| awake | after the FADE count | ready | | |
 | timeout | no filter finished within READY_TIMEOUT = 200 clocks of floor_en | | 200 | 2 ms |
 
 The timeout leaves the driver muted and clamped with READY low, and only EN low or RST_N low leaves it. A flag that drops for one clock restarts the filter. The hand-over therefore comes 3 to 4 clocks after the later flag rises. With the floor loops reporting 110 to 160 µs after floor_en, READY rises about 0.7 ms after EN around the model. The longest wake that the step counts allow at the slow corner is about 0.8 ms, inside the 1 ms that the specification gives for settling.
 
 ## Power-down and ASLEEP
 
-EN low, RST_N low or a lost VDDD ends a wake at once. EN also reaches the analog ramps through its own level shifter, and the analog core then runs its power-down without the sequencer. The mute shunt fades back on over 1.5 to 4 ms, the clamp closes, the gate holds ramp on, the floor references fall, and the bias is released once the floor reference is under 5 %. ASLEEP rises at the end, 2 to 5 ms after EN fell.
+EN low, RST_N low or a lost VDDD ends a wake at once. EN also reaches the analog ramps through its own level shifter, and the analog core then runs its power-down without the sequencer. The mute shunt fades back on in about 250 µs, the clamp closes, the gate holds ramp on, the floor references fall, the bias is released once the floor reference is under 5 %, and ASLEEP rises 0.99 to 1.37 ms after EN fell (0.992 ms at fast, 1.366 ms at slow; whole bench in the clean-clone CI run of commit a66baab, schematic with the output stage and floor amplifiers extracted). The model's power-down is slower, a 2 ms fade and ASLEEP at 3 ms.
 
-If EN rises again while the power-down runs, the sequencer waits in the off state with every output low until ASLEEP rises, then starts a normal wake 2 to 3 clocks later. A short EN-low pulse (50 µs, for example) therefore gives a full power-down followed by a full wake. You must allow the whole power-down plus the wake, about 3.7 ms around the model, from EN rising to READY in this case. The 1 ms wake limit runs from EN rising after a full power-down.
+If EN rises again while the power-down runs, the sequencer waits in the off state with every output low until ASLEEP rises, then starts a normal wake 2 to 3 clocks later. A short EN-low pulse (50 µs, for example) therefore gives a full power-down followed by a full wake. You must allow the whole power-down plus the wake from EN rising to READY in this case: READY rises 1.83 ms after EN returns on transistors at tt (`make whole-en-low`, commit 3cd3750), and about 3.7 ms after it around the model. The 1 ms wake limit runs from EN rising after a full power-down.
 
 If ASLEEP never rises, the sequencer stays in the off state with READY low. It starts the wake as soon as ASLEEP rises, and no state needs a reset to leave.
 
