@@ -600,8 +600,8 @@ def pop_signal(folder):
         if key not in run:
             raise MeasureError(f"pop_signal.params gives no {key}")
     if run["tready_out"] > run["tsleep"] - 50e-6:
-        raise MeasureError(f"READY, the end of the FADE count, comes at {run['tready_out'] * 1e3:.4g} ms, too close to EN's fall "
-                           f"at {run['tsleep'] * 1e3:.4g} ms")
+        raise MeasureError(f"READY, the end of the FADE count, comes at {run['tready_out'] * 1e3:.4g} ms, "
+                           f"too close to EN's fall at {run['tsleep'] * 1e3:.4g} ms")
     t = table["time"]
     half = run["vdig"] / 2
     out = table["out"] - table["hpcs"]
